@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# calibration.py : two-point trim error over temperature
+# ----------------------------------------------------------------------------
+"""Print error_c, linear_error_c and, at tt, error_55_c.
+
+Every point is a settled whole-loop run at the corner's process and supply.
+Counts are those of a 1 s window behind the divide-by-4, rounded down as the
+counter reads them, and the trim is the product's own calibration code.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from loop_run import ROOT, RunError, settled_frequency
+
+sys.path.insert(0, str(ROOT))
+
+from sunchill import calibration  # noqa: E402
+
+SPECIFIED_C = [-40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0]
+STRETCH_C   = [-55.0, -50.0]
+WINDOW_S    = 1.0
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # -55 C and -50 C only where the stretch row reads them
+    temperatures = (STRETCH_C if corner == "tt" else []) + SPECIFIED_C
+
+    counts = {}
+    try:
+        for temp_c in temperatures:
+            freq = settled_frequency(f"temp_{temp_c:+.0f}", temp_c, vdd)
+            counts[temp_c] = calibration.count_from_frequency(freq, window_s=WINDOW_S)
+            print(f"count_{temp_c:+.0f}c = {counts[temp_c]}", file=sys.stderr)
+    except RunError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    nonlinear = calibration.two_point_trim(counts[-20.0], counts[30.0])
+    linear = calibration.linear_trim(counts[-20.0], counts[30.0])
+    specified = {t: counts[t] for t in SPECIFIED_C}
+
+    error, worst_c = calibration.error_c(nonlinear, specified)
+    linear_error, linear_worst_c = calibration.error_c(linear, specified)
+    print(f"error_c = {error:.4f}")
+    print(f"worst_temp_c = {worst_c:.1f}")
+    print(f"linear_error_c = {linear_error:.4f}")
+    if corner == "tt":
+        error_55, _ = calibration.error_c(nonlinear, counts)
+        print(f"error_55_c = {error_55:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

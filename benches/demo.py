@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# demo.py : one trimmed conversion at the typical corner
+# ----------------------------------------------------------------------------
+"""Trim the whole loop at -20 C and +30 C, then read it at 10 C.
+
+Runs the schematic netlists from build/xschem with the kit's typical models,
+outside signoff, in build/demo.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from loop_run import ROOT, RunError, settled_frequency
+
+sys.path.insert(0, str(ROOT))
+
+from sunchill import calibration  # noqa: E402
+
+VDD_V     = 1.8
+VREF_V    = 0.4
+TRIM_C    = (-20.0, 30.0)
+READ_C    = 10.0
+CELLS     = ("ptat_core", "timing_cap", "comparator", "oneshot")
+
+
+def main():
+    work = ROOT / "build" / "demo"
+    work.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+
+    # typical models and the built cells
+    header = work / "header.spice"
+    header.write_text(f".lib {pdk}/libs.tech/combined/sky130.lib.spice tt\n"
+                      f".param vref={VREF_V}\n")
+    netlist = work / "cells.spice"
+    netlist.write_text("".join(
+        (ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
+
+    counts = {}
+    try:
+        for temp_c in TRIM_C + (READ_C,):
+            freq = settled_frequency(f"temp_{temp_c:+.0f}", temp_c, VDD_V,
+                                     work=work, header=header, netlist=netlist, vref=VREF_V)
+            counts[temp_c] = calibration.count_from_frequency(freq)
+            print(f"{temp_c:+6.1f} C  {freq * 1e-3:9.4f} kHz  count {counts[temp_c]}")
+    except RunError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    trim = calibration.two_point_trim(counts[TRIM_C[0]], counts[TRIM_C[1]])
+    reading = calibration.temperature_c(trim, counts[READ_C])
+    print(f"trim: k = {trim.k:.6g} counts/K, b = {trim.b:.6g}, K_TC = {trim.k_tc:.4e} /K")
+    print(f"reading at {READ_C:+.1f} C: {reading:+.3f} C, error {reading - READ_C:+.3f} C "
+          "(schematic, tt, 1.8 V)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

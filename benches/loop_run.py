@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# loop_run.py : settled whole-loop runs for command benches
+# ----------------------------------------------------------------------------
+"""One ngspice run of the whole loop at a set temperature and supply.
+
+Each run starts from a 100 us supply ramp and is repeated with a longer span,
+a fixed number of times at most, until two consecutive windows of periods
+agree to 0.01%. Gear integration and tight tolerances are needed for that,
+since trapezoidal steps at the reset edges wander the period by 0.05%.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sunchill import period  # noqa: E402
+
+SPANS_S   = (1.8e-3, 2.7e-3, 4.0e-3)
+WINDOW    = 8
+TOLERANCE = 1e-4
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+DECK = """\
+* SUNCHILL whole loop at {temp_c} C, {vdd} V
+.include {header}
+.include {netlist}
+.include {root}/spice/sunchill_osc.spice
+.temp {temp_c}
+.options method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
+
+* supply, 100 us ramp through the pad resistance
+vsupply vsource 0 pwl(0 0 100u {vdd})
+rsupply vsource vdd 10
+
+* bench reference through its source impedance
+vref vref_source 0 {vref}
+rref vref_source vref 100k
+cref vref 0 1p
+
+xdut vdd 0 vref osc sunchill_osc
+cosc osc 0 5f
+
+.control
+set num_threads=1
+save v(osc)
+tran 20n {span} 0 50n
+wrdata {wave} v(osc)
+quit
+.endc
+.end
+"""
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def _simulate(folder, temp_c, vdd, span, header, netlist, vref):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    wave = folder / "osc.txt"
+    wave.unlink(missing_ok=True)
+    deck = folder / "loop.spice"
+    deck.write_text(DECK.format(
+        temp_c=temp_c, vdd=vdd, span=span, wave=wave.name, root=ROOT,
+        header=header, netlist=netlist, vref=vref))
+    log = folder / "loop.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+
+    # the header sets the corner's temperature, so the deck's own must win
+    match = re.search(r"Doing analysis at TEMP = ([-0-9.eE+]+)", text)
+    if status != 0 or match is None or re.search(r"^\s*Error", text, re.M | re.I):
+        raise RunError(f"ngspice failed in {folder} (exit {status})")
+    if abs(float(match.group(1)) - temp_c) > 1e-6:
+        raise RunError(f"{folder}: ran at {match.group(1)} C, not {temp_c} C")
+
+    time, traces = period.read_wrdata(wave, columns=1)
+    return period.crossings(time, traces[:, 0], vdd / 2, edge="rising")
+
+
+def settled_frequency(name, temp_c, vdd, work=None, header=None, netlist=None, vref=None):
+    """Frequency in Hz of the loop once its period has settled to 0.01%.
+
+    The folder, model header, cell netlist and VREF default to those that
+    signoff gives a command bench.
+    """
+    folder = Path(work or os.environ["SIGNOFF_DIR"]) / name
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    vref = vref if vref is not None else float(os.environ["SIGNOFF_VREF"])
+    for span in SPANS_S:
+        edges = _simulate(folder, temp_c, vdd, span, header, netlist, vref)
+        intervals = edges[1:] - edges[:-1]
+        if len(intervals) >= 2 * WINDOW and period.settled(
+                intervals, tolerance=TOLERANCE, windows=2, window_length=WINDOW):
+            return 1.0 / intervals[-WINDOW:].mean()
+    raise RunError(f"{name}: period not settled to {TOLERANCE:.0e} in {SPANS_S[-1]} s")

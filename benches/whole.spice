@@ -1,0 +1,49 @@
+* SUNCHILL whole loop, frequency and power after power-up
+* ----------------------------------------------------------------------------
+* whole.spice : whole-loop frequency, power and RAMP peak
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/sunchill_osc.spice
+
+* Gear integration, because trapezoidal steps across the reset edges leave
+* RAMP up to 0.25 V below ground in some cycles. The tight tolerances hold
+* the period to a few ppm from cycle to cycle, and gmin is lowered because
+* the default 1 pS across each junction is a tenth of a percent of I0.
+.options method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
+
+* supply, 100 us ramp through the pad resistance
+vsupply vsource 0 pwl(0 0 100u {vdd})
+rsupply vsource vdd 10
+
+* bench reference through its source impedance
+vref vref_source 0 {vref}
+rref vref_source vref 100k
+cref vref 0 1p
+
+* loop and the load of the counter input
+xdut vdd 0 vref osc sunchill_osc
+cosc osc 0 5f
+
+.control
+set num_threads=1
+save v(osc) v(xdut.ramp) v(vdd) v(vsource) i(vsupply)
+tran 20n 1.8m 0 50n
+
+* eight periods ending at the end of the run
+let vth = v(vdd)[length(v(vdd))-1]/2
+meas tran t_first when v(osc)=$&vth rise=1 from=1.2m
+meas tran t_last when v(osc)=$&vth rise=9 from=1.2m
+let period = (t_last - t_first)/8
+let period_us = period*1e6
+let freq_khz = 1e-3/period
+let supply_power = -i(vsupply)*v(vsource)
+meas tran power_avg avg supply_power from=$&t_first to=$&t_last
+let power_uw = power_avg*1e6
+meas tran ramp_peak_v max v(xdut.ramp) from=$&t_first to=$&t_last
+echo "freq_khz = $&freq_khz"
+echo "period_us = $&period_us"
+echo "power_uw = $&power_uw"
+echo "ramp_peak_v = $&ramp_peak_v"
+quit
+.endc
+.end

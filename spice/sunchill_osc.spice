@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* sunchill_osc.spice : SUNCHILL relaxation oscillator loop
+* ----------------------------------------------------------------------------
+
+.subckt sunchill_osc VDD VSS VREF OSC
+
+* converter and its bias
+xcore VDD VSS RAMP VBP VBN ptat_core
+
+* timing capacitor and reset switch
+xcap VSS RAMP RST RSTB timing_cap
+
+* comparator, RAMP against VREF
+xcmp VDD VSS RAMP VREF VBP CMP comparator
+
+* reset pulse
+xos VDD VSS CMP VBP VBN RST RSTB OSC oneshot
+
+.ends sunchill_osc

@@ -1,0 +1,680 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* ptat_core.sch : subthreshold PTAT current converter
+* ----------------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ports} -400 -860 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -770 0 0 {name=p2 lab=VSS}
+C {devices/opin.sym} -400 -740 0 0 {name=p3 lab=ICHG}
+C {devices/opin.sym} -400 -710 0 0 {name=p4 lab=VBP}
+C {devices/opin.sym} -400 -680 0 0 {name=p5 lab=VBN}
+T {Core, branch A} -60 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 20 -570 0 0 {name=l3 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {mirror unit, W=2 L=8 for matching} 60 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M7
+L=1
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l5 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l7 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=l8 sig_type=std_logic lab=VDD}
+T {cascode, W=64 for a low Vsg, L=1 as L=0.5 shows impact ionization} 60 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3
+L=4
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l9 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l11 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {drain cascode, W=64 L=4 for gain so the pair drains stay put} 60 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {pair unit, W=8 L=4 for matching, weak inversion} 60 -40 0 0 0.25 0.25 {}
+T {Core, branch B} 240 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M6
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -630 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l18 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 320 -570 0 0 {name=l19 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 320 -600 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {mirror unit, W=2 L=8 for matching} 360 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M8
+L=1
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -430 0 0 {name=l21 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 280 -400 0 0 {name=l22 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 320 -370 0 0 {name=l23 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 320 -400 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {cascode as M7, closes the mirror diode} 360 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M4
+L=4
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l25 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l26 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l27 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {drain cascode, same as M3} 360 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1A
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l29 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l30 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l31 sig_type=std_logic lab=VR0}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {pair unit, first of two} 360 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1B
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l33 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l34 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l35 sig_type=std_logic lab=VR0}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {pair unit, second of two (2:1)} 660 -40 0 0 0.25 0.25 {}
+T {R0, ten equal res_high_po segments} -60 240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=R1
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 320 0 0 {name=l37 sig_type=std_logic lab=VR0}
+C {devices/lab_pin.sym} 0 380 0 0 {name=l38 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 150 350 0 0 {name=R2
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 150 320 0 0 {name=l40 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 150 380 0 0 {name=l41 sig_type=std_logic lab=R2}
+C {devices/lab_pin.sym} 130 350 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=R3
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 320 0 0 {name=l43 sig_type=std_logic lab=R2}
+C {devices/lab_pin.sym} 300 380 0 0 {name=l44 sig_type=std_logic lab=R3}
+C {devices/lab_pin.sym} 280 350 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 350 0 0 {name=R4
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 450 320 0 0 {name=l46 sig_type=std_logic lab=R3}
+C {devices/lab_pin.sym} 450 380 0 0 {name=l47 sig_type=std_logic lab=R4}
+C {devices/lab_pin.sym} 430 350 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=R5
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 320 0 0 {name=l49 sig_type=std_logic lab=R4}
+C {devices/lab_pin.sym} 600 380 0 0 {name=l50 sig_type=std_logic lab=R5}
+C {devices/lab_pin.sym} 580 350 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 750 350 0 0 {name=R6
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 750 320 0 0 {name=l52 sig_type=std_logic lab=R5}
+C {devices/lab_pin.sym} 750 380 0 0 {name=l53 sig_type=std_logic lab=R6}
+C {devices/lab_pin.sym} 730 350 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 350 0 0 {name=R7
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 320 0 0 {name=l55 sig_type=std_logic lab=R6}
+C {devices/lab_pin.sym} 900 380 0 0 {name=l56 sig_type=std_logic lab=R7}
+C {devices/lab_pin.sym} 880 350 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1050 350 0 0 {name=R8
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1050 320 0 0 {name=l58 sig_type=std_logic lab=R7}
+C {devices/lab_pin.sym} 1050 380 0 0 {name=l59 sig_type=std_logic lab=R8}
+C {devices/lab_pin.sym} 1030 350 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 350 0 0 {name=R9
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 320 0 0 {name=l61 sig_type=std_logic lab=R8}
+C {devices/lab_pin.sym} 1200 380 0 0 {name=l62 sig_type=std_logic lab=R9}
+C {devices/lab_pin.sym} 1180 350 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1350 350 0 0 {name=R10
+W=0.35
+L=210
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1350 320 0 0 {name=l64 sig_type=std_logic lab=R9}
+C {devices/lab_pin.sym} 1350 380 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1330 350 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {each segment about 205 kOhm, 2.05 MOhm for 10 nA at 27 C} 1420 340 0 0 0.25 0.25 {}
+T {Cascode bias legs} 840 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M9
+L=16
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -630 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l68 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 920 -570 0 0 {name=l69 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 920 -600 0 0 {name=l70 sig_type=std_logic lab=VDD}
+T {L=16 for about I0/2, no cascode so start-up needs only VPM} 960 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M10
+L=18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -230 0 0 {name=l71 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l72 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 920 -170 0 0 {name=l73 sig_type=std_logic lab=CN_TOP}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {weak diode lifts VCN, L=18 as nfet L=20 gives NaN at ss_cold} 960 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M11
+L=18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l75 sig_type=std_logic lab=CN_MID}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l76 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {series third of the weak diode, L=54 in all} 960 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M10B
+L=18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l155 sig_type=std_logic lab=CN_TOP}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l156 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l157 sig_type=std_logic lab=CN_MID}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {series third of the weak diode} 660 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M14
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l80 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l81 sig_type=std_logic lab=PC_MID}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l82 sig_type=std_logic lab=VDD}
+T {series half of the weak pfet diode} 1260 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M15
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -430 0 0 {name=l83 sig_type=std_logic lab=PC_MID}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l84 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1220 -370 0 0 {name=l85 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=l86 sig_type=std_logic lab=VDD}
+T {weak diode, drops VPC below the mirror Vsg} 1260 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M12
+L=18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l87 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l88 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l89 sig_type=std_logic lab=PC_SINK}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {two thirds of the VCN diode, 1.5 times its current} 1260 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M13
+L=18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l91 sig_type=std_logic lab=PC_SINK}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l92 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {series half of the VPC sink} 1260 -40 0 0 0.25 0.25 {}
+T {Output mirror} 1440 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=M16
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -630 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l96 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 1520 -570 0 0 {name=l97 sig_type=std_logic lab=OUT_MID}
+C {devices/lab_pin.sym} 1520 -600 0 0 {name=l98 sig_type=std_logic lab=VDD}
+T {one mirror unit, p = 1} 1560 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M17
+L=1
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -430 0 0 {name=l99 sig_type=std_logic lab=OUT_MID}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l100 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1520 -370 0 0 {name=l101 sig_type=std_logic lab=ICHG}
+C {devices/lab_pin.sym} 1520 -400 0 0 {name=l102 sig_type=std_logic lab=VDD}
+T {cascode as M7, holds the ratio to RAMP = 0.5 V} 1560 -440 0 0 0.25 0.25 {}
+T {VBN bias leg} 1740 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=M18
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -630 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l104 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 1820 -570 0 0 {name=l105 sig_type=std_logic lab=BN_MID}
+C {devices/lab_pin.sym} 1820 -600 0 0 {name=l106 sig_type=std_logic lab=VDD}
+T {one mirror unit, I0} 1860 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M19
+L=1
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l107 sig_type=std_logic lab=BN_MID}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l108 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=l109 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l110 sig_type=std_logic lab=VDD}
+T {cascode as M7} 1860 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M20
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l111 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l112 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {W=1 L=4 diode, the VBN reference size} 1860 -40 0 0 0.25 0.25 {}
+T {VBP bias leg} 2040 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=M23
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -630 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l116 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2120 -570 0 0 {name=l117 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2120 -600 0 0 {name=l118 sig_type=std_logic lab=VDD}
+T {W=1 L=4 diode, the VBP reference size} 2160 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M22
+L=4
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -230 0 0 {name=l119 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l120 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l121 sig_type=std_logic lab=BP_MID}
+C {devices/lab_pin.sym} 2120 -200 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {cascode as M3} 2160 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M21
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l123 sig_type=std_logic lab=BP_MID}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l124 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {copy of M2, I0} 2160 -40 0 0 0.25 0.25 {}
+T {Start-up leg} 2340 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=M26
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -630 0 0 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l128 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -570 0 0 {name=l129 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2420 -600 0 0 {name=l130 sig_type=std_logic lab=VDD}
+T {off leaker, holds ARM high while the core is off} 2460 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -430 0 0 {name=l131 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2400 -370 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {about 32 fF, lifts ARM with the supply ramp} 2460 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M24
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l133 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l134 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {injector, L=2 keeps its off leakage in pA} 2460 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M25
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l137 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l138 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {core mirror at I0/4, pulls ARM low once I0 flows} 2460 -40 0 0 0.25 0.25 {}
+T {Wire load estimates} -60 540 0 0 0.4 0.4 {}
+C {devices/capa.sym} 0 650 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 620 0 0 {name=l141 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 0 680 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {wire load estimate} 30 640 0 0 0.25 0.25 {}
+C {devices/capa.sym} 250 650 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 250 620 0 0 {name=l143 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 250 680 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {wire load estimate} 280 640 0 0 0.25 0.25 {}
+C {devices/capa.sym} 500 650 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 620 0 0 {name=l145 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 500 680 0 0 {name=l146 sig_type=std_logic lab=VSS}
+T {wire load estimate} 530 640 0 0 0.25 0.25 {}
+C {devices/capa.sym} 750 650 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 750 620 0 0 {name=l147 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 750 680 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {wire load estimate} 780 640 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1000 650 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 620 0 0 {name=l149 sig_type=std_logic lab=ICHG}
+C {devices/lab_pin.sym} 1000 680 0 0 {name=l150 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1030 640 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1250 650 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1250 620 0 0 {name=l151 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1250 680 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1280 640 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1500 650 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 620 0 0 {name=l153 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1500 680 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1530 640 0 0 0.25 0.25 {}
