@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """One ngspice run of the whole loop at a set temperature and supply.
 
-Each run starts from a 100 us supply ramp and is repeated with a longer span,
+Each run starts from a 10 us supply edge and is repeated with a longer span,
 a fixed number of times at most, until two consecutive windows of periods
 agree to 0.01%. Gear integration and tight tolerances are needed for that,
 since trapezoidal steps at the reset edges wander the period by 0.05%.
@@ -40,8 +40,8 @@ DECK = """\
 .temp {temp_c}
 .options method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
 
-* supply, 100 us ramp through the pad resistance
-vsupply vsource 0 pwl(0 0 100u {vdd})
+* supply, 10 us edge through the pad resistance
+vsupply vsource 0 pwl(0 0 10u {vdd})
 rsupply vsource vdd 10
 
 * bench reference through its source impedance

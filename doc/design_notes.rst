@@ -120,13 +120,16 @@ The failures below were met on the whole, calibration and startup benches.
      - M4 and M5 in two fingers at L = 1 um with M6 twice their size, and M8
        at L = 8 um for about I0/2. Every one of the 30 samples oscillates.
    * - A 10 us supply edge at 0 C, tt, left the oscillator stopped for 3.2 ms.
-     - The start-up leg is a kick through C1 on the supply edge. During the
-       injection surge VG rises, M25 discharges ARM, and the core falls back
-       to its off state with no static injection left.
-     - Open. A static inverter on a VPM mirror was tried and failed, because
-       the mirror senses the injection itself (start_ms 2.43 ms at ss_cold).
-       The benches start from ramps of 100 us or 1 ms, where the kick holds,
-       and the case stands in the pending list.
+     - The start-up leg was a kick through C1 on the supply edge. During the
+       injection surge VG rose, M25 discharged ARM, and the core fell back to
+       its off state with no injection left.
+     - A first fix, a static inverter on a VPM mirror, failed because the
+       mirror senses the injection itself (start_ms 2.43 ms at ss_cold). The
+       fix kept is a ratioed detector on ARM: M27, a VPM mirror of about I0/4,
+       pulls ARM up together with the injection, and M25, a copy of M2, pulls
+       it down, so the injection stops only once the pair itself carries a
+       quarter of it. The loop now starts from a 10 us edge at every
+       temperature tried, at the cost of about 2.5 nA.
 
 1.4 Calibration constant
 ------------------------

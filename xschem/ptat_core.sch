@@ -632,7 +632,7 @@ C {devices/lab_pin.sym} 2420 -200 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {injector, L=2 keeps its off leakage in pA} 2460 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M25
 L=4
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -648,7 +648,26 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l137 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l138 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {core mirror at I0/4, pulls ARM low once I0 flows} 2460 -40 0 0 0.25 0.25 {}
+T {copy of M2, sinks I0 from ARM once the pair conducts} 2460 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=M27
+L=16
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -630 0 0 {name=l900 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l901 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 2720 -570 0 0 {name=l902 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2720 -600 0 0 {name=l903 sig_type=std_logic lab=VDD}
+T {mirror pull-up of about I0/4 plus the injection, so ARM falls only once the pair carries a quarter of it} 2760 -640 0 0 0.25 0.25 {}
 T {Wire load estimates} -60 540 0 0 0.4 0.4 {}
 C {devices/capa.sym} 0 650 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 620 0 0 {name=l141 sig_type=std_logic lab=VG}

@@ -97,8 +97,10 @@ to the counts of the typical calibration run above would choose 5.6e-4 /K
 well. The stretch goal at -55 C is missed with the kit's value.
 
 One millisecond of the whole loop costs 8.2 s of CPU time in one ngspice
-thread at tt (whole bench, 1.8 ms in 14.8 s). The whole `signoff run` took
-3 min 47 s of wall time and 27 CPU-minutes on 8 cores.
+thread at tt (whole bench, 1.8 ms in 14.8 s). The CI job on a clean clone
+(`.ci/run`, with its planted fault) took 3 min 27 s of wall time and
+24 CPU-minutes on 8 cores, of which the spec checks of `signoff run` took
+197 s.
 
 ## 4. Set-up
 
