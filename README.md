@@ -47,7 +47,8 @@ The blocks and their sources are listed below.
 ## 3. Results
 
 The table below gives every row of the specification and the project's own
-rows as `signoff run signoff/sunchill.toml` printed them on 2026-12-23. Every
+rows as `signoff run signoff/sunchill.toml` printed them in the CI job
+(`.ci/run`) on a clean clone on 2026-12-23. Every
 figure comes from the schematic netlists of the four leaf cells (no layout is
 drawn yet), simulated in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold
 (ss, 1.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
@@ -60,14 +61,14 @@ drawn yet), simulated in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold
 | cal_error_55 (stretch) | calibration | ≤ 1.0 C | 1.42 C, missed | | | schematic |
 | function_tt | whole | 12 to 50 kHz | 22.65 kHz | | | schematic |
 | function_corners | whole | 10 to 200 kHz | 22.65 kHz | 14.89 kHz | 30.01 kHz | schematic |
-| core_startup | core | ≤ 1.5 ms | 1.010 ms | 1.014 ms | 1.008 ms | schematic |
-| startup_mismatch | startup | ≥ 10 periods, 30 samples | | 17 to 26 | | schematic |
+| core_startup | core | ≤ 1.5 ms | 1.012 ms | 1.016 ms | 1.009 ms | schematic |
+| startup_mismatch | startup | ≥ 10 periods, 30 samples | | 16 to 24 | | schematic |
 | supply_sensitivity | supply | ≤ 4 C/V | 2.67 C/V | 2.54 C/V | 2.81 C/V | schematic |
-| ramp_settle | ramp | ≤ 1% | 3e-7 % | 6e-4 % | 1e-4 % | schematic |
-| power_tt | whole | ≤ 0.5 uW | 0.154 uW | | | schematic, analog loop only |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.154 uW | | | schematic, analog loop only |
-| core_supply (own) | core | ≤ 0.27 %/V | 0.112 %/V | 0.178 %/V | 0.109 %/V | schematic |
-| core_startup_leak (own) | core | ≤ 10 pA | 0.07 pA | 0.0001 pA | 0.30 pA | schematic |
+| ramp_settle | ramp | ≤ 1% | 2e-7 % | 6e-4 % | 1e-4 % | schematic |
+| power_tt | whole | ≤ 0.5 uW | 0.163 uW | | | schematic, analog loop only |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.163 uW | | | schematic, analog loop only |
+| core_supply (own) | core | ≤ 0.27 %/V | 0.113 %/V | 0.178 %/V | 0.110 %/V | schematic |
+| core_startup_leak (own) | core | ≤ 10 pA | 0.11 pA | 0.0002 pA | 0.46 pA | schematic |
 | loop_stretch (own) | loop | ≤ 50 ns | 31.0 ns | 41.3 ns | 30.0 ns | schematic |
 | loop_supply_delay (own) | loop | ≤ 0.11 us/V | -0.046 us/V | -0.076 us/V | -0.037 us/V | schematic |
 | ramp_peak (own) | whole | ≤ 0.5 V | 0.416 V | 0.414 V | 0.417 V | schematic |
@@ -81,6 +82,7 @@ Further figures of the same run are listed below, all from the schematic.
 |---|---|---|---|---|
 | I0 | 10.05 nA | 7.37 nA | 11.83 nA | core |
 | V(R0) | 21.1 mV | 16.6 mV | 22.0 mV | core |
+| Start-up injection while the core is off | 16.9 nA | 18.3 nA | 16.8 nA | core |
 | Loop delay at 1.5 V and 1.95 V | 1.90, 1.88 us | 2.48, 2.45 us | 1.72, 1.70 us | loop |
 | Delay ratio ε | 0.046 | 0.042 | 0.049 | loop |
 | Switch injection at 1.5 V and 1.95 V | 0.02, 0.06 mV | 0.31, 0.81 mV | 0.20, 0.14 mV | loop |
@@ -98,9 +100,9 @@ well. The stretch goal at -55 C is missed with the kit's value.
 
 One millisecond of the whole loop costs 8.2 s of CPU time in one ngspice
 thread at tt (whole bench, 1.8 ms in 14.8 s). The CI job on a clean clone
-(`.ci/run`, with its planted fault) took 3 min 27 s of wall time and
-24 CPU-minutes on 8 cores, of which the spec checks of `signoff run` took
-197 s.
+(`.ci/run`, with its planted fault) took 4 min 0 s of wall time and
+28 CPU-minutes on 8 cores, of which the spec checks of `signoff run` took
+234 s.
 
 ## 4. Set-up
 
@@ -129,3 +131,13 @@ The whole bench measures the analog loop only (sunchill_osc, schematic),
 because the conversion control is not built yet. Its power figure therefore
 leaves out the control logic, which is budgeted at up to 20 nA during a
 conversion.
+
+The core bench loads VBP and VBN with kit devices of the sizes that the
+comparator and one-shot hang on them, plus 150 fF, rather than with the two
+blocks themselves, and ICHG with 1 pF held near 0.2 V. The loop bench closes
+the comparator, one-shot and timing capacitor around a bench current of
+10 nA·T/300 K. The supply and calibration benches are Python commands
+(benches/supply.py, benches/calibration.py) that run one ngspice at a time,
+each run settled to 0.01% by its own check. One planted fault,
+tests/faults/no_pair_cascodes.patch, leaves out the pair cascodes and must
+fail the own row core_supply, and it does (15.8 %/V at tt against 0.27 %/V).
