@@ -140,4 +140,5 @@ the comparator, one-shot and timing capacitor around a bench current of
 (benches/supply.py, benches/calibration.py) that run one ngspice at a time,
 each run settled to 0.01% by its own check. One planted fault,
 tests/faults/no_pair_cascodes.patch, leaves out the pair cascodes and must
-fail the own row core_supply, and it does (15.8 %/V at tt against 0.27 %/V).
+fail the own row core_supply. It does in the CI run, and a `signoff sim` of
+the core bench on a patched copy read 15.8 %/V at tt against 0.27 %/V.
