@@ -130,7 +130,10 @@ project's list of unmet rows and parts not built yet.
 The whole bench measures the analog loop only (sunchill_osc, schematic),
 because the conversion control is not built yet. Its power figure therefore
 leaves out the control logic, which is budgeted at up to 20 nA during a
-conversion.
+conversion. Once the control exists, the whole bench must run a WINDOW = 6
+conversion with START asserted at every corner, fail unless DONE rises and
+COUNT equals the measured frequency within one count, and average its power
+over that conversion.
 
 The core bench loads VBP and VBN with kit devices of the sizes that the
 comparator and one-shot hang on them, plus 150 fF, rather than with the two
