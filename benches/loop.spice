@@ -32,10 +32,7 @@ Rsup_a   sup_a   vdd_a   10
 Vos_a    vdd_a   vos_a   0
 Bbp_a    vbp_a   0       I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_a)/1.2, 0), 1)
 Rbp_a    vbp_a   vdd_a   10g
-Bbn_a    vdd_a   vbn_a   I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_a)/1.2, 0), 1)
-Rbn_a    vbn_a   0       10g
 XPB_a    vbp_a   vbp_a   vdd_a  vdd_a  sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_a    vbn_a   vbn_a   0      0      sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Bch_a    0       ramp_a  I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_a)/1.2, 0), 1)
 Rch_a    ramp_a  0       10g
 Vref_a   vr_a    0       {vref}
@@ -43,7 +40,7 @@ Rref_a   vr_a    inn_a   100k
 Cref_a   inn_a   0       1p
 Xcap_a   0       ramp_a  rst_a  rstb_a  timing_cap
 Xcmp_a   vdd_a   0       ramp_a inn_a   vbp_a  cmp_a  comparator
-Xos_a    vos_a   0       cmp_a  vbp_a   vbn_a  rst_a  rstb_a  osc_a  oneshot
+Xos_a    vos_a   0       cmp_a  vbp_a  rst_a  rstb_a  osc_a  oneshot
 Cosc_a   osc_a   0       5f
 
 * ----------------------------------------------------------------------------
@@ -54,10 +51,7 @@ Rsup_b   sup_b   vdd_b   10
 Vos_b    vdd_b   vos_b   0
 Bbp_b    vbp_b   0       I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_b)/1.2, 0), 1)
 Rbp_b    vbp_b   vdd_b   10g
-Bbn_b    vdd_b   vbn_b   I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_b)/1.2, 0), 1)
-Rbn_b    vbn_b   0       10g
 XPB_b    vbp_b   vbp_b   vdd_b  vdd_b  sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_b    vbn_b   vbn_b   0      0      sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Bch_b    0       ramp_b  I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_b)/1.2, 0), 1)
 Rch_b    ramp_b  0       10g
 Vref_b   vr_b    0       {vref}
@@ -65,7 +59,7 @@ Rref_b   vr_b    inn_b   100k
 Cref_b   inn_b   0       1p
 Xcap_b   0       ramp_b  rst_b  rstb_b  timing_cap
 Xcmp_b   vdd_b   0       ramp_b inn_b   vbp_b  cmp_b  comparator
-Xos_b    vos_b   0       cmp_b  vbp_b   vbn_b  rst_b  rstb_b  osc_b  oneshot
+Xos_b    vos_b   0       cmp_b  vbp_b  rst_b  rstb_b  osc_b  oneshot
 Cosc_b   osc_b   0       5f
 
 * ----------------------------------------------------------------------------
@@ -76,10 +70,7 @@ Rsup_c   sup_c   vdd_c   10
 Vos_c    vdd_c   vos_c   0
 Bbp_c    vbp_c   0       I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_c)/1.2, 0), 1)
 Rbp_c    vbp_c   vdd_c   10g
-Bbn_c    vdd_c   vbn_c   I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_c)/1.2, 0), 1)
-Rbn_c    vbn_c   0       10g
 XPB_c    vbp_c   vbp_c   vdd_c  vdd_c  sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_c    vbn_c   vbn_c   0      0      sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Bch_c    0       ramp_c  I = {i0ref}*(temper+273.15)/{tnom0}*min(max(v(vdd_c)/1.2, 0), 1)
 Rch_c    ramp_c  0       10g
 Vref_c   vr_c    0       {vref}
@@ -87,7 +78,7 @@ Rref_c   vr_c    inn_c   100k
 Cref_c   inn_c   0       1p
 Xcap_c   0       ramp_c  rst_c  rstb_c  timing_cap
 Xcmp_c   vdd_c   0       ramp_c inn_c   vbp_c  cmp_c  comparator
-Xos_c    vos_c   0       cmp_c  vbp_c   vbn_c  rst_c  rstb_c  osc_c  oneshot
+Xos_c    vos_c   0       cmp_c  vbp_c  rst_c  rstb_c  osc_c  oneshot
 Cosc_c   osc_c   0       5f
 
 * ----------------------------------------------------------------------------
@@ -96,16 +87,12 @@ Cosc_c   osc_c   0       5f
 Vtrip    tin     0       0
 Vsup_ta  vdd_ta  0       1.5
 Bbp_ta   vbp_ta  0       I = {i0ref}*(temper+273.15)/{tnom0}
-Bbn_ta   vdd_ta  vbn_ta  I = {i0ref}*(temper+273.15)/{tnom0}
 XPB_ta   vbp_ta  vbp_ta  vdd_ta vdd_ta sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_ta   vbn_ta  vbn_ta  0      0      sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xos_ta   vdd_ta  0       tin    vbp_ta  vbn_ta rst_ta rstb_ta osc_ta oneshot
+Xos_ta   vdd_ta  0       tin    vbp_ta rst_ta rstb_ta osc_ta oneshot
 Vsup_tb  vdd_tb  0       1.95
 Bbp_tb   vbp_tb  0       I = {i0ref}*(temper+273.15)/{tnom0}
-Bbn_tb   vdd_tb  vbn_tb  I = {i0ref}*(temper+273.15)/{tnom0}
 XPB_tb   vbp_tb  vbp_tb  vdd_tb vdd_tb sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_tb   vbn_tb  vbn_tb  0      0      sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xos_tb   vdd_tb  0       tin    vbp_tb  vbn_tb rst_tb rstb_tb osc_tb oneshot
+Xos_tb   vdd_tb  0       tin    vbp_tb rst_tb rstb_tb osc_tb oneshot
 
 * ----------------------------------------------------------------------------
 * Switch on-resistance and off leakage at the corner supply

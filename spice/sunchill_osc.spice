@@ -5,7 +5,7 @@
 .subckt sunchill_osc VDD VSS VREF OSC
 
 * converter and its bias
-xcore VDD VSS RAMP VBP VBN ptat_core
+xcore VDD VSS RAMP VBP ptat_core
 
 * timing capacitor and reset switch
 xcap VSS RAMP RST RSTB timing_cap
@@ -14,6 +14,6 @@ xcap VSS RAMP RST RSTB timing_cap
 xcmp VDD VSS RAMP VREF VBP CMP comparator
 
 * reset pulse
-xos VDD VSS CMP VBP VBN RST RSTB OSC oneshot
+xos VDD VSS CMP VBP RST RSTB OSC oneshot
 
 .ends sunchill_osc

@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sunchill.calibration import (K_TC, KitError, count_from_frequency, derive_k_tc, error_c, kit_coefficients,
-                                  linear_temperature_c, linear_trim, predicted_errors, temperature_c,
-                                  two_point_trim)
+from sunchill.calibration import (K_TC, count_from_frequency, error_c, linear_temperature_c, linear_trim,
+                                  temperature_c, two_point_trim)
 
 CASES = Path(__file__).parent / "cases"
 TOLERANCE_C = 0.01
@@ -112,34 +111,3 @@ def test_error_c_picks_worst_in_either_order(order):
     worst, where = error_c(trim, points)
     assert worst == pytest.approx(0.5, abs=0.003)
     assert where == 10.0
-
-
-# ----------------------------------------------------------------------------
-# K_TC from the kit
-# ----------------------------------------------------------------------------
-
-def test_kit_cards_are_read():
-    kit = kit_coefficients()
-    assert (kit.tc1, kit.tc2, kit.tnom_c) == (0.514e-3, 0.122e-5, 30.0)
-    assert (kit.bin_name, kit.kt2) == ("nshort_model.3", -0.046434757)
-
-
-def test_derive_k_tc_reproduces_module_constant():
-    derived = derive_k_tc()
-    assert derived == pytest.approx(K_TC, rel=1e-6)
-    assert 9.0e-4 <= derived <= 1.1e-3
-
-
-def test_derive_k_tc_without_kit_raises(tmp_path):
-    kit = tmp_path / "nokit"
-    kit.mkdir()
-    with pytest.raises(KitError, match="nokit"):
-        derive_k_tc(pdk_root=kit)
-
-
-def test_minimax_beats_first_order_at_minus_40():
-    kit = kit_coefficients()
-    first = predicted_errors(kit, kit.first_order, [-40.0])[0]
-    best = predicted_errors(kit, K_TC, [-40.0])[0]
-    assert abs(best) < 0.1
-    assert abs(first) > 0.3

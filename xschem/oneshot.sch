@@ -21,7 +21,6 @@ C {devices/iopin.sym} -500 -1000 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -970 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -500 -940 0 0 {name=p3 lab=IN}
 C {devices/ipin.sym} -500 -910 0 0 {name=p4 lab=VBP}
-C {devices/ipin.sym} -500 -880 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -500 -850 0 0 {name=p6 lab=RST}
 C {devices/opin.sym} -500 -820 0 0 {name=p7 lab=RSTB}
 C {devices/opin.sym} -500 -790 0 0 {name=p8 lab=OSC}

@@ -13,11 +13,10 @@ C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -770 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -400 -740 0 0 {name=p3 lab=ICHG}
 C {devices/opin.sym} -400 -710 0 0 {name=p4 lab=VBP}
-C {devices/opin.sym} -400 -680 0 0 {name=p5 lab=VBN}
 T {Core, branch A} -60 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5
-L=8
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5A
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,7 +32,7 @@ C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=VPM}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l3 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {mirror unit, W=2 L=8 for matching} 60 -640 0 0 0.25 0.25 {}
+T {mirror unit, two of W=4 L=16 interdigitated with M6 and M16 for matching} 60 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M7
 L=1
 W=64
@@ -73,8 +72,8 @@ C {devices/lab_pin.sym} 20 -170 0 0 {name=l11 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {drain cascode, W=64 L=4 for gain so the pair drains stay put} 60 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,11 +89,11 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {pair unit, W=8 L=4 for matching, weak inversion} 60 -40 0 0 0.25 0.25 {}
+T {pair unit, W=16 L=8 for matching, deep weak inversion} 60 -40 0 0 0.25 0.25 {}
 T {Core, branch B} 240 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M6
-L=8
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M6A
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,7 +109,7 @@ C {devices/lab_pin.sym} 320 -630 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l18 sig_type=std_logic lab=VPM}
 C {devices/lab_pin.sym} 320 -570 0 0 {name=l19 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 320 -600 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {mirror unit, W=2 L=8 for matching} 360 -640 0 0 0.25 0.25 {}
+T {mirror unit, two of W=4 L=16} 360 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M8
 L=1
 W=64
@@ -150,8 +149,8 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l27 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {drain cascode, same as M3} 360 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1A
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,8 +168,8 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l31 sig_type=std_logic lab=VR0}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {pair unit, first of two} 360 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1B
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -282,7 +281,7 @@ T {each segment about 205 kOhm, 2.05 MOhm for 10 nA at 27 C} 1420 340 0 0 0.25 0
 T {Cascode bias legs} 840 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M9
 L=16
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -298,7 +297,7 @@ C {devices/lab_pin.sym} 920 -630 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l68 sig_type=std_logic lab=VPM}
 C {devices/lab_pin.sym} 920 -570 0 0 {name=l69 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 920 -600 0 0 {name=l70 sig_type=std_logic lab=VDD}
-T {L=16 for about I0/2, no cascode so start-up needs only VPM} 960 -640 0 0 0.25 0.25 {}
+T {L=16 W=2 for about I0/2, no cascode so start-up needs only VPM} 960 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M10
 L=18
 W=0.42
@@ -433,9 +432,9 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {series half of the VPC sink} 1260 -40 0 0 0.25 0.25 {}
 T {Output mirror} 1440 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=M16
-L=8
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=M16A
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,7 +450,7 @@ C {devices/lab_pin.sym} 1520 -630 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l96 sig_type=std_logic lab=VPM}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l97 sig_type=std_logic lab=OUT_MID}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l98 sig_type=std_logic lab=VDD}
-T {one mirror unit, p = 1} 1560 -640 0 0 0.25 0.25 {}
+T {output mirror, two units of W=4 L=16, p = 1} 1560 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M17
 L=1
 W=64
@@ -471,64 +470,6 @@ C {devices/lab_pin.sym} 1480 -400 0 0 {name=l100 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l101 sig_type=std_logic lab=ICHG}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l102 sig_type=std_logic lab=VDD}
 T {cascode as M7, holds the ratio to RAMP = 0.5 V} 1560 -440 0 0 0.25 0.25 {}
-T {VBN bias leg} 1740 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=M18
-L=8
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -630 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l104 sig_type=std_logic lab=VPM}
-C {devices/lab_pin.sym} 1820 -570 0 0 {name=l105 sig_type=std_logic lab=BN_MID}
-C {devices/lab_pin.sym} 1820 -600 0 0 {name=l106 sig_type=std_logic lab=VDD}
-T {one mirror unit, I0} 1860 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M19
-L=1
-W=64
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -430 0 0 {name=l107 sig_type=std_logic lab=BN_MID}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l108 sig_type=std_logic lab=VPC}
-C {devices/lab_pin.sym} 1820 -370 0 0 {name=l109 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1820 -400 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {cascode as M7} 1860 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M20
-L=4
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l111 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l112 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {W=1 L=4 diode, the VBN reference size} 1860 -40 0 0 0.25 0.25 {}
 T {VBP bias leg} 2040 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=M23
 L=4
@@ -569,8 +510,8 @@ C {devices/lab_pin.sym} 2120 -170 0 0 {name=l121 sig_type=std_logic lab=BP_MID}
 C {devices/lab_pin.sym} 2120 -200 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {cascode as M3} 2160 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M21
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -631,8 +572,8 @@ C {devices/lab_pin.sym} 2420 -170 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {injector, L=2 keeps its off leakage in pA} 2460 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M25
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -651,7 +592,7 @@ C {devices/lab_pin.sym} 2420 0 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {copy of M2, sinks I0 from ARM once the pair conducts} 2460 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=M27
 L=16
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,33 +608,61 @@ C {devices/lab_pin.sym} 2720 -630 0 0 {name=l900 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2680 -600 0 0 {name=l901 sig_type=std_logic lab=VPM}
 C {devices/lab_pin.sym} 2720 -570 0 0 {name=l902 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 2720 -600 0 0 {name=l903 sig_type=std_logic lab=VDD}
-T {mirror pull-up of about I0/4 plus the injection, so ARM falls only once the pair carries a quarter of it} 2760 -640 0 0 0.25 0.25 {}
-T {Wire load estimates} -60 540 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 650 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 620 0 0 {name=l141 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 0 680 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {wire load estimate} 30 640 0 0 0.25 0.25 {}
-C {devices/capa.sym} 250 650 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 250 620 0 0 {name=l143 sig_type=std_logic lab=VPM}
-C {devices/lab_pin.sym} 250 680 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {wire load estimate} 280 640 0 0 0.25 0.25 {}
-C {devices/capa.sym} 500 650 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 620 0 0 {name=l145 sig_type=std_logic lab=VPC}
-C {devices/lab_pin.sym} 500 680 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {wire load estimate} 530 640 0 0 0.25 0.25 {}
-C {devices/capa.sym} 750 650 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 750 620 0 0 {name=l147 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 750 680 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {wire load estimate} 780 640 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1000 650 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 620 0 0 {name=l149 sig_type=std_logic lab=ICHG}
-C {devices/lab_pin.sym} 1000 680 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1030 640 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1250 650 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1250 620 0 0 {name=l151 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1250 680 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1280 640 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1500 650 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 620 0 0 {name=l153 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1500 680 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1530 640 0 0 0.25 0.25 {}
+T {mirror pull-up of about I0/2 plus the injection, so ARM falls only once the pair carries half of it} 2760 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=M5B
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -880 0 0 {name=l901 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -850 0 0 {name=l902 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 20 -820 0 0 {name=l903 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 20 -850 0 0 {name=l904 sig_type=std_logic lab=VDD}
+T {second unit of M5} 60 -890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -850 0 0 {name=M6B
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -880 0 0 {name=l905 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -850 0 0 {name=l906 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 320 -820 0 0 {name=l907 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 320 -850 0 0 {name=l908 sig_type=std_logic lab=VDD}
+T {second unit of M6} 360 -890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -850 0 0 {name=M16B
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -880 0 0 {name=l909 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 -850 0 0 {name=l910 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 1520 -820 0 0 {name=l911 sig_type=std_logic lab=OUT_MID}
+C {devices/lab_pin.sym} 1520 -850 0 0 {name=l912 sig_type=std_logic lab=VDD}
+T {second unit of M16} 1560 -890 0 0 0.25 0.25 {}
