@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists test signoff demo clean
+.PHONY: all netlists test signoff demo crossings mismatch clean
 
 all: netlists
 
@@ -44,6 +44,16 @@ signoff: netlists
 
 demo: netlists
 	$(PYTHON) benches/demo.py
+
+# core, leakage, loop and whole benches at the crossings, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high,fs_typ,sf_typ
+
+crossings: netlists
+	signoff sim benches/crossings.toml core leakage loop whole --corner $(CROSSINGS) --samples 0
+
+# 30 calibration samples at each corner, outside CI
+mismatch: netlists
+	signoff sim benches/mismatch.toml calibration --samples 30
 
 clean:
 	rm -rf $(BUILD)

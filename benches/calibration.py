@@ -27,8 +27,10 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # -55 C and -50 C only where the stretch row reads them
-    temperatures = (STRETCH_C if corner == "tt" else []) + SPECIFIED_C
+    # -55 C and -50 C only where the stretch row reads them, which is the
+    # nominal run at tt and never a mismatch sample
+    stretch = corner == "tt" and not os.environ.get("SIGNOFF_SEED")
+    temperatures = (STRETCH_C if stretch else []) + SPECIFIED_C
 
     counts = {}
     try:
@@ -49,7 +51,7 @@ def main():
     print(f"error_c = {error:.4f}")
     print(f"worst_temp_c = {worst_c:.1f}")
     print(f"linear_error_c = {linear_error:.4f}")
-    if corner == "tt":
+    if stretch:
         error_55, _ = calibration.error_c(nonlinear, counts)
         print(f"error_55_c = {error_55:.4f}")
     return 0

@@ -30,6 +30,7 @@ def main(mode):
         if len(intervals) < 1:
             raise SystemExit("no oscillator period in the run")
         print(f"period_us = {intervals[-1] * 1e6:.6g}")
+        print(f"freq_khz = {1e-3 / intervals[-1]:.6g}")
         return
 
     # ramp: worst period from 2 ms after the ramp start
