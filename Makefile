@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists test signoff demo crossings mismatch clean
+.PHONY: all netlists test signoff demo core-curvature crossings mismatch clean
 
 all: netlists
 
@@ -54,6 +54,10 @@ crossings: netlists
 # 30 calibration samples at each corner, outside CI
 mismatch: netlists
 	signoff sim benches/mismatch.toml calibration --samples 30
+
+# ptat_core alone over temperature against the K_TC derivation, in build/core_curvature
+core-curvature: netlists
+	$(PYTHON) benches/core_curvature.py
 
 clean:
 	rm -rf $(BUILD)

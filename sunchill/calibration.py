@@ -16,7 +16,7 @@ T0_K   = 300.0
 T_RANGE_C = (-60.0, 60.0)
 
 # Value of derivation.derive_k_tc() on sky130A, held to it by the tests
-K_TC = 9.492388e-4
+K_TC = 6.089905e-4
 
 
 # ----------------------------------------------------------------------------
