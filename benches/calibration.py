@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 """Print error_c, linear_error_c and, at tt, error_55_c.
 
+fit_k_tc is a K_TC fitted to this run's own counts, printed beside the kit's
+k_tc for information. Neither the trim nor any row uses it.
+
 Every point is a settled whole-loop run at the corner's process and supply.
 Counts are those of a 1 s window behind the divide-by-4, rounded down as the
 counter reads them, and the trim is the product's own calibration code.
@@ -16,7 +19,7 @@ from loop_run import ROOT, RunError, settled_frequency
 
 sys.path.insert(0, str(ROOT))
 
-from sunchill import calibration  # noqa: E402
+from sunchill import calibration, derivation  # noqa: E402
 
 SPECIFIED_C = [-40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0]
 STRETCH_C   = [-55.0, -50.0]
@@ -51,6 +54,10 @@ def main():
     print(f"error_c = {error:.4f}")
     print(f"worst_temp_c = {worst_c:.1f}")
     print(f"linear_error_c = {linear_error:.4f}")
+
+    # loop fit beside the kit's value, information only
+    print(f"k_tc = {calibration.K_TC:.6e}")
+    print(f"fit_k_tc = {derivation.fit_k_tc(specified):.6e}")
     if stretch:
         error_55, _ = calibration.error_c(nonlinear, counts)
         print(f"error_55_c = {error_55:.4f}")
