@@ -134,8 +134,85 @@ The failures below were met on the whole, calibration and startup benches.
 1.4 Calibration constant
 ------------------------
 
-K_TC was first derived for an nfet_01v8 pair unit of W = 1 um, whose bin
-(kt2 = -0.0337 V) gave 9.10e-4 /K. The pair unit was drawn at W = 8 um, in the
-bin with kt2 = -0.0464 V, so the product constant is the value derived for
-that bin, 9.49e-4 /K. The bin's size terms (lkt2, wkt2, pkt2) are left out, as
-the derivation in the datasheet states.
+K_TC was first derived by folding the TC2 of res_high_po into the first-order
+TC1 + K'T2 of the reference design, which gave 9.49e-4 /K. A sweep of
+ptat_core alone showed that V(R0)/T bends upwards at the cold end by about as
+much as TC2 bends 1/R0 down, so the core itself wants about 6.1e-4 /K, and the
+loop read up to 0.9 C high at the cold end.
+
+The bend is the moderate-inversion term of the pair. BSIM4 joins weak and
+moderate inversion in its effective gate drive (Vgsteff), and the weight of
+that join carries exp(-voff/(n·vt)). At the pair's bin voff + voffl/Leff is
+-0.105 V, so the term grows as the part cools and the 2:1 pair needs more
+V(R0) per kelvin at -55 C than at +40 C. The derivation now solves the pair
+from the BSIM4 currents of its bin and R0 from the res_high_po card with its
+heads, instead of cutting the current to first order. The pair's drains are
+taken far in saturation.
+
+The derivation is compared with the core alone (benches/core_curvature.py, tt,
+ICHG held at 0.2 V) in the table below. The residuals are those of the
+-20 C/+30 C trim on the simulated core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Simulated core
+     - Derivation
+   * - V(R0) at 300 K
+     - 21.016 mV
+     - 21.109 mV
+   * - R0 at 300 K
+     - 2.098853 MΩ
+     - 2.098853 MΩ
+   * - V(R0)/T at -55 C, relative to 300 K
+     - 1.02292
+     - 1.02422
+   * - V(R0)/T at +40 C, relative to 300 K
+     - 0.99815
+     - 0.99799
+   * - Best single K_TC over -40 C to +40 C
+     - 6.074e-4 /K
+     - 6.090e-4 /K
+   * - Worst residual with it, -40 C to +40 C
+     - 0.081 C
+     - 0.083 C
+   * - Worst residual with it, -55 C to +40 C
+     - 0.315 C
+     - 0.319 C
+   * - Worst residual with 9.49e-4 /K, -40 C to +40 C
+     - 0.566 C
+     -
+
+The term was isolated in a scratch copy of the models in which only the pair's
+bin (nshort_model.1) was changed. With voff and voffl set to zero, V(R0)/T at
+-55 C falls from 1.0229 to 1.0009 and the core's best K_TC rises to
+8.74e-4 /K (derivation 8.78e-4 /K), close to the TC2-folded value. With kt2
+set to zero instead, the best K_TC falls to 4.74e-4 /K (derivation
+4.74e-4 /K).
+
+The remaining gap of 0.13% in V(R0)/T at -55 C comes from the pair's drains.
+The cascodes hold them at 0.15 V to 0.22 V over temperature, where BSIM4's
+Vdseff smoothing and DIBL still act, and their level is set by the bias
+network, which the derivation does not model. Fed the simulated drain
+voltages, the same pair model agrees within 25 ppm. The gap is nearly linear
+in temperature, so the trim absorbs it, and the predicted residual curve
+follows the simulated one within 0.01 C.
+
+The pair's bin is the one that ngspice uses. ngspice takes the first card in
+file order whose closed ranges hold the size, so L = 8 um reads the 8-20 um
+bin (nshort_model.1, kt2 = -0.0453 V), and the earlier pair at L = 4 um read
+the 4-8 um bin rather than the 2-4 um bin that the first derivation assumed.
+Size terms (lkt2, wkt2, pkt2 and the rest) are now applied.
+
+A single value chosen over -55 C to +40 C instead (5.42e-4 /K from the
+derivation, 5.43e-4 /K from the core) gives 0.12 C on the core over both
+ranges. The product keeps the value derived over the specified range.
+
+In one whole-loop calibration run at tt the derived value gives error_c
+0.199 C and error_55_c 0.563 C, against 0.678 C and 1.567 C for 9.49e-4 /K on
+the same counts, so the -55 C stretch row is met. The loop's own fit
+(fit_k_tc, 5.14e-4 /K) lies below the core's because the loop delay adds
+curvature of its own. The calibration bench prints that fit for information,
+and it is never shipped.

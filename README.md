@@ -89,14 +89,20 @@ Further figures of the same run are listed below, all from the schematic.
 | Linear two-point trim, worst error | 0.75 C | 0.82 C | 0.71 C | calibration |
 | Nonlinear two-point trim, worst error | 0.61 C | 0.55 C | 0.65 C | calibration |
 
-K_TC is derived from the kit's model cards by the calibration code, from the
-temperature coefficients of res_high_po (TC1 = 5.14e-4 /K, TC2 = 1.22e-6 /K²)
-and the kt2 of the pair's nfet_01v8 bin (-0.0464 V at W = 8 um, L = 4 um). The
-single value that minimises the worst residual over -40 C to +40 C is
-9.49e-4 /K, and that value is the one constant in the calibration code. A fit
-to the counts of the typical calibration run above would choose 5.6e-4 /K
-(worst error 0.07 C), so the cards do not yet describe the loop's curvature
-well. The stretch goal at -55 C is missed with the kit's value.
+K_TC is derived from the kit's model cards by sunchill/derivation.py. It solves
+the 2:1 pair from the BSIM4 currents of its nfet_01v8 bin (nshort_model.1 at W
+= 16 um, L = 8 um) and R0 from the res_high_po card (TC1 = 5.14e-4 /K, TC2 =
+1.22e-6 /K²). The single value that minimises the worst predicted residual over
+-40 C to +40 C is 6.09e-4 /K, and that value is the one constant in the
+calibration code. `make core-curvature` checks it against ptat_core alone at
+tt, whose own best value is 6.07e-4 /K and which the derived value trims to
+0.083 C. Section 1.4 of doc/design_notes.rst names the term that sets the
+curvature. The figures in the tables above were taken before the pair was
+resized, with the earlier constant, 9.49e-4 /K. A typical calibration run with
+6.09e-4 /K (`signoff sim signoff/sunchill.toml calibration --corner tt`) gave
+error_c 0.199 C and error_55_c 0.563 C, against 0.678 C and 1.567 C with
+9.49e-4 /K on the same counts. Its fit_k_tc, a fit to the loop's own counts
+printed for information only, was 5.14e-4 /K.
 
 One millisecond of the whole loop costs 8.2 s of CPU time in one ngspice
 thread at tt (whole bench, 1.8 ms in 14.8 s). The CI job on a clean clone
