@@ -13,10 +13,12 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists test signoff demo core-curvature crossings mismatch clean
+.PHONY: all netlists layout plot test signoff demo core-curvature crossings mismatch clean
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -31,13 +33,31 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; cat $(@D)/$*.log; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout of the converter core
+# ----------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/ptat_core.gds
+
+# Magic runs the script from build/layout, where the .mag files go too. Magic
+# exits 0 after a Tcl error, so the GDS is removed first and checked after.
+$(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic $(MAGIC_FLAGS) ../../$< </dev/null >ptat_core.log 2>&1
+	@test -s $@ || { echo "no $@"; tail -20 $(@D)/ptat_core.log; exit 1; }
+
+plot: doc/ptat_core_layout.png
+
+doc/ptat_core_layout.png: $(BUILD)/layout/ptat_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# ----------------------------------------------------------------------------
 # Product tests, sign-off and the main job
 # ----------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; \
 	done
