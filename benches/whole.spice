@@ -27,7 +27,10 @@ cosc osc 0 5f
 .control
 set num_threads=1
 save v(osc) v(xdut.ramp) v(vdd) v(vsource) i(vsupply)
-tran 20n 1.8m 0 50n
+
+* The run ends at 1.9 ms so that nine rising edges after 1.2 ms fit at
+* ss_cold (about 15 kHz) whatever the phase of the first one.
+tran 20n 1.9m 0 50n
 
 * eight periods ending at the end of the run
 let vth = v(vdd)[length(v(vdd))-1]/2
