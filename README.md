@@ -36,7 +36,7 @@ The blocks and their sources are listed below.
 
 | Block | Source | Ports | State |
 |---|---|---|---|
-| ptat_core | xschem/ptat_core.sch | VDD VSS ICHG VBP VBN | schematic |
+| ptat_core | xschem/ptat_core.sch, layout/ptat_core.tcl | VDD VSS ICHG VBP | drawn, DRC and LVS clean |
 | timing_cap | xschem/timing_cap.sch | VSS RAMP RST RSTB | schematic |
 | comparator | xschem/comparator.sch | VDD VSS INP INN VBP OUT | schematic |
 | oneshot | xschem/oneshot.sch | VDD VSS IN VBP VBN RST RSTB OSC | schematic |
@@ -151,3 +151,11 @@ each run settled to 0.01% by its own check. One planted fault,
 tests/faults/no_pair_cascodes.patch, leaves out the pair cascodes and must
 fail the own row core_supply. It does in the CI run, and a `signoff sim` of
 the core bench on a patched copy read 15.8 %/V at tt against 0.27 %/V.
+
+The converter core is drawn by layout/ptat_core.tcl, which `make layout` runs
+in Magic to build/layout/ptat_core.gds (229 um by 76 um, 17,515 um²). Its
+plot is doc/ptat_core_layout.png (`make plot`). signoff/ptat_core.toml signs
+the core off alone (DRC, LVS, capacitance extraction and the own row
+core_supply_drawn), and signoff/sunchill.toml simulates its extraction. A
+second planted fault, tests/faults/missing_via.patch, leaves out the via at
+the source of M1A and must fail LVS.
