@@ -35,15 +35,17 @@ def main():
     stretch = corner == "tt" and not os.environ.get("SIGNOFF_SEED")
     temperatures = (STRETCH_C if stretch else []) + SPECIFIED_C
 
-    counts = {}
+    pairs = []
     try:
         for temp_c in temperatures:
             freq = settled_frequency(f"temp_{temp_c:+.0f}", temp_c, vdd)
-            counts[temp_c] = calibration.count_from_frequency(freq, window_s=WINDOW_S)
-            print(f"count_{temp_c:+.0f}c = {counts[temp_c]}", file=sys.stderr)
+            count = calibration.count_from_frequency(freq, window_s=WINDOW_S)
+            pairs.append((temp_c, count))
+            print(f"count_{temp_c:+.0f}c = {count}", file=sys.stderr)
     except RunError as error:
         print(error, file=sys.stderr)
         return 1
+    counts = calibration.count_table(pairs)
 
     nonlinear = calibration.two_point_trim(counts[-20.0], counts[30.0])
     linear = calibration.linear_trim(counts[-20.0], counts[30.0])

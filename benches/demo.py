@@ -49,7 +49,7 @@ def main():
         return 1
 
     trim = calibration.two_point_trim(counts[TRIM_C[0]], counts[TRIM_C[1]])
-    reading = calibration.temperature_c(trim, counts[READ_C])
+    reading = calibration.temperature_c(trim, counts[READ_C], done=True, overflow=False)
     print(f"trim: k = {trim.k:.6g} counts/K, b = {trim.b:.6g}, K_TC = {trim.k_tc:.4e} /K")
     print(f"reading at {READ_C:+.1f} C: {reading:+.3f} C, error {reading - READ_C:+.3f} C "
           "(schematic, tt, 1.8 V)")

@@ -4,6 +4,7 @@
 
 import math
 import numbers
+from collections.abc import Mapping
 from dataclasses import dataclass
 
 # ----------------------------------------------------------------------------
@@ -14,6 +15,7 @@ KELVIN = 273.15
 T0_K   = 300.0
 
 T_RANGE_C = (-60.0, 60.0)
+COUNT_MAX = 65535
 
 # Value of derivation.derive_k_tc() on sky130A, held to it by the tests
 K_TC = 6.089905e-4
@@ -93,6 +95,8 @@ def _check_count(count):
         raise ValueError(f"count {count!r} is not a finite number")
     if value != math.floor(value):
         raise ValueError(f"count {count!r} is not integer-valued")
+    if not 0 <= value <= COUNT_MAX:
+        raise ValueError(f"count {value:.0f} lies outside the counter's 0..{COUNT_MAX}")
     return value
 
 
@@ -139,7 +143,7 @@ def two_point_trim(count_cold, count_hot, t_cold_c=-20.0, t_hot_c=30.0, k_tc=K_T
     return Trim(k=k, b=b, k_tc=k_tc)
 
 
-def temperature_c(trim, count, done=True, overflow=False):
+def temperature_c(trim, count, *, done, overflow):
     value = _check_reading(trim, count, done, overflow)
     return _invert(trim.k, trim.b, trim.k_tc, value)
 
@@ -157,7 +161,7 @@ def linear_trim(count_cold, count_hot, t_cold_c=-20.0, t_hot_c=30.0):
     return LinearTrim(slope=slope, offset=offset)
 
 
-def linear_temperature_c(trim, count, done=True, overflow=False):
+def linear_temperature_c(trim, count, *, done, overflow):
     value = _check_reading(trim, count, done, overflow)
     return (value - trim.offset) / trim.slope - KELVIN
 
@@ -177,16 +181,36 @@ def count_from_frequency(freq_hz, window_s=1.0, divide=4):
     return math.floor(freq_hz * window_s / divide)
 
 
+def count_table(counts_by_temperature):
+    """Temperature-to-count mapping from a mapping or from pairs, one count a temperature."""
+    if isinstance(counts_by_temperature, Mapping):
+        counts_by_temperature = counts_by_temperature.items()
+    table = {}
+    for temperature, count in counts_by_temperature:
+        if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real):
+            raise ValueError(f"temperature {temperature!r} is not a number")
+        if not math.isfinite(temperature):
+            raise ValueError(f"temperature {temperature} C is not finite")
+        if temperature in table:
+            raise ValueError(f"temperature {temperature} C is given twice")
+        table[temperature] = count
+    return table
+
+
 def error_c(trim, counts_by_temperature):
     """Worst absolute error and the temperature where it occurs."""
     convert = temperature_c if isinstance(trim, Trim) else linear_temperature_c
-    points = dict(counts_by_temperature).items()
+    points = count_table(counts_by_temperature)
     if not points:
         raise ValueError("no points to judge")
 
-    worst, where = -1.0, None
-    for temperature, count in points:
-        error = abs(convert(trim, count) - temperature)
-        if error > worst:
+    # Judged counts come from simulated frequencies, which carry no DONE or
+    # OVERFLOW. A count past 16 bits is still refused by the count check.
+    worst, where = None, None
+    for temperature, count in points.items():
+        error = abs(convert(trim, count, done=True, overflow=False) - temperature)
+        if not math.isfinite(error):
+            raise ValueError(f"error at {temperature} C is not finite ({error})")
+        if worst is None or error > worst:
             worst, where = error, temperature
     return worst, where

@@ -3,16 +3,19 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sunchill.calibration import (K_TC, count_from_frequency, error_c, linear_temperature_c, linear_trim,
-                                  temperature_c, two_point_trim)
+from sunchill import calibration
+from sunchill.calibration import (K_TC, count_from_frequency, count_table, error_c, linear_temperature_c,
+                                  linear_trim, temperature_c, two_point_trim)
 
-CASES = Path(__file__).parent / "cases"
+CASES       = Path(__file__).parent / "cases"
 TOLERANCE_C = 0.01
+FLAGS       = {"done": True, "overflow": False}
 
 
 # ----------------------------------------------------------------------------
@@ -34,15 +37,15 @@ def test_synthetic_counts_return_within_tolerance():
     count = synthetic_part(K_TC)
     trim = two_point_trim(count(-20.0), count(30.0))
     temperatures = np.arange(-55.0, 60.5, 5.0)
-    errors = [temperature_c(trim, count(t)) - t for t in temperatures]
+    errors = [temperature_c(trim, count(t), **FLAGS) - t for t in temperatures]
     assert max(map(abs, errors)) < TOLERANCE_C
 
 
 def test_linear_trim_misses_the_hyperbola():
     count = synthetic_part(K_TC)
     line = linear_trim(count(-20.0), count(30.0))
-    assert linear_temperature_c(line, count(-20.0)) == pytest.approx(-20.0, abs=TOLERANCE_C)
-    assert abs(linear_temperature_c(line, count(-40.0)) + 40.0) > 0.5
+    assert linear_temperature_c(line, count(-20.0), **FLAGS) == pytest.approx(-20.0, abs=TOLERANCE_C)
+    assert abs(linear_temperature_c(line, count(-40.0), **FLAGS) + 40.0) > 0.5
 
 
 # ----------------------------------------------------------------------------
@@ -58,9 +61,9 @@ def test_negative_k_tc_is_rejected():
 def test_wrong_sign_fits_trim_points_but_misses_third_temperature():
     count = synthetic_part(-K_TC)
     trim = two_point_trim(count(-20.0), count(30.0), k_tc=K_TC)
-    assert temperature_c(trim, count(-20.0)) == pytest.approx(-20.0, abs=TOLERANCE_C)
-    assert temperature_c(trim, count(30.0)) == pytest.approx(30.0, abs=TOLERANCE_C)
-    assert abs(temperature_c(trim, count(-40.0)) + 40.0) > TOLERANCE_C
+    assert temperature_c(trim, count(-20.0), **FLAGS) == pytest.approx(-20.0, abs=TOLERANCE_C)
+    assert temperature_c(trim, count(30.0), **FLAGS) == pytest.approx(30.0, abs=TOLERANCE_C)
+    assert abs(temperature_c(trim, count(-40.0), **FLAGS) + 40.0) > TOLERANCE_C
 
 
 def test_counts_tied_to_swapped_temperatures_raise():
@@ -73,24 +76,43 @@ def test_counts_tied_to_swapped_temperatures_raise():
 # Bad inputs
 # ----------------------------------------------------------------------------
 
-DR9 = json.loads((CASES / "dr9_inputs.json").read_text())
+BAD_INPUTS = json.loads((CASES / "bad_calibration_inputs.json").read_text())
+ERRORS     = {"ValueError": ValueError, "TypeError": TypeError}
 
 
-@pytest.mark.parametrize("case", DR9["cases"], ids=[case["name"] for case in DR9["cases"]])
+def _bad_call(case):
+    trim = two_point_trim(**BAD_INPUTS["trim"])
+    line = linear_trim(BAD_INPUTS["trim"]["count_cold"], BAD_INPUTS["trim"]["count_hot"])
+    arguments = case["arguments"]
+    calls = {
+        "two_point_trim":       lambda: two_point_trim(**arguments),
+        "linear_trim":          lambda: linear_trim(**arguments),
+        "temperature_c":        lambda: temperature_c(trim, **arguments),
+        "linear_temperature_c": lambda: linear_temperature_c(line, **arguments),
+        "error_c":              lambda: error_c(trim, arguments["points"]),
+        "linear_error_c":       lambda: error_c(line, arguments["points"]),
+        "count_table":          lambda: count_table(**arguments),
+    }
+    return calls[case["call"]]
+
+
+@pytest.mark.parametrize("case", BAD_INPUTS["cases"], ids=[case["name"] for case in BAD_INPUTS["cases"]])
 def test_bad_input_raises(case):
-    if case["call"] == "two_point_trim":
-        call = lambda: two_point_trim(**case["arguments"])
-    else:
-        trim = two_point_trim(**DR9["trim"])
-        call = lambda: temperature_c(trim, **case["arguments"])
-    with pytest.raises(ValueError, match=case["match"]):
+    call = _bad_call(case)
+    with pytest.raises(ERRORS[case.get("error", "ValueError")], match=case["match"]):
         call()
 
 
-@pytest.mark.parametrize("count", DR9["accepted"])
+@pytest.mark.parametrize("count", BAD_INPUTS["accepted"])
 def test_counts_at_range_ends_are_read(count):
-    trim = two_point_trim(**DR9["trim"])
-    assert -60.1 < temperature_c(trim, count) < 60.1
+    trim = two_point_trim(**BAD_INPUTS["trim"])
+    assert -60.1 < temperature_c(trim, count, **FLAGS) < 60.1
+
+
+@pytest.mark.parametrize("counts", BAD_INPUTS["accepted_trims"])
+def test_trim_counts_at_counter_ends_are_accepted(counts):
+    assert two_point_trim(**counts).k > 0.0
+    assert linear_trim(**counts).slope > 0.0
 
 
 # ----------------------------------------------------------------------------
@@ -111,3 +133,18 @@ def test_error_c_picks_worst_in_either_order(order):
     worst, where = error_c(trim, points)
     assert worst == pytest.approx(0.5, abs=0.003)
     assert where == 10.0
+
+
+def test_error_c_reads_a_mapping_and_the_same_pairs_alike():
+    count = synthetic_part(K_TC)
+    trim = two_point_trim(count(-20.0), count(30.0))
+    pairs = [(-40.0, count(-40.3)), (10.0, count(10.5)), (40.0, count(40.1))]
+    assert error_c(trim, dict(pairs)) == error_c(trim, pairs)
+
+
+def test_error_c_refuses_a_conversion_that_is_not_finite(monkeypatch):
+    count = synthetic_part(K_TC)
+    trim = two_point_trim(count(-20.0), count(30.0))
+    monkeypatch.setattr(calibration, "temperature_c", lambda *arguments, **flags: math.nan)
+    with pytest.raises(ValueError, match="error at 10.0 C is not finite"):
+        error_c(trim, [(10.0, count(10.0))])
