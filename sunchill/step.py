@@ -28,6 +28,8 @@ def step_response(time, value, start, end, band=1e-3, tail=50e-6):
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
         raise ValueError(f"time and value must be 1-D of one length, got {time.shape} and {value.shape}")
+    if time.size < 2:
+        raise ValueError(f"waveform has {time.size} samples, at least 2 samples are needed")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise ValueError("waveform holds a non-finite sample")
     if np.any(np.diff(time) <= 0.0):
@@ -66,7 +68,10 @@ def step_response(time, value, start, end, band=1e-3, tail=50e-6):
         last = int(outside[-1])
         if last + 1 >= t.size:
             raise ValueError(f"not settled within {band:.1e} by {end} s")
-        d0, d1 = abs(deviation[last]), abs(deviation[last + 1])
-        fraction = (d0 - band) / (d0 - d1)
+
+        # The exit is taken on the band edge of the outside sample's sign,
+        # because the next sample can lie across the final value.
+        edge = math.copysign(band, deviation[last])
+        fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
         settle = float(t[last] + fraction * (t[last + 1] - t[last]) - start)
     return StepResponse(final=final, peak_pct=peak * 100.0, overshoot_pct=overshoot, settle_s=settle)
