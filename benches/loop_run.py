@@ -89,7 +89,11 @@ def _simulate(folder, temp_c, vdd, span, header, netlist, vref):
     if abs(float(match.group(1)) - temp_c) > 1e-6:
         raise RunError(f"{folder}: ran at {match.group(1)} C, not {temp_c} C")
 
-    time, traces = period.read_wrdata(wave, columns=1)
+    try:
+        time, traces = period.read_wrdata(wave, columns=1)
+        period.check_span(time, span)
+    except ValueError as error:
+        raise RunError(f"{folder}: {error}") from None
     return period.crossings(time, traces[:, 0], vdd / 2, edge="rising")
 
 

@@ -9,6 +9,9 @@ import numpy as np
 
 EDGES = ("rising", "falling")
 
+# ngspice can stop its last step a rounding error short of the stop time
+SPAN_TOLERANCE = 1e-9
+
 
 # ----------------------------------------------------------------------------
 # Crossings and periods
@@ -57,6 +60,18 @@ def periods(time, value, level, edge="rising", minimum=1):
 
 def frequency(time, value, level, edge="rising", minimum=1):
     return 1.0 / float(np.mean(periods(time, value, level, edge, minimum)))
+
+
+def check_span(time, span_s, tolerance=SPAN_TOLERANCE):
+    """Raise unless time runs to span_s, short of it by at most tolerance of the span."""
+    if not (math.isfinite(span_s) and span_s > 0.0):
+        raise ValueError(f"span must be positive, got {span_s}")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise ValueError("time must be 1-D and finite, with at least 2 samples")
+    last = float(time[-1])
+    if last < span_s * (1.0 - tolerance):
+        raise ValueError(f"waveform ends at {last:.9g} s, short of the {span_s:.9g} s span")
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sunchill.period import crossings, frequency, periods, read_wrdata, settle_error_pct, settled
+from sunchill.period import check_span, crossings, frequency, periods, read_wrdata, settle_error_pct, settled
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 43e-6
@@ -107,3 +107,37 @@ def test_bad_wrdata_raises(name, match):
 def test_wrdata_with_too_few_rows_raises():
     with pytest.raises(ValueError, match="5 rows, at least 6"):
         read_wrdata(CASES / "wrdata_good.txt", columns=2, minimum_rows=6)
+
+
+# ----------------------------------------------------------------------------
+# Span of a run
+# ----------------------------------------------------------------------------
+
+SPAN_S = 1.8e-3
+
+
+@pytest.mark.parametrize("name", ["osc_full_span.txt", "osc_last_step_rounded.txt"])
+def test_waveform_covering_the_span_is_accepted(name):
+    time, _ = read_wrdata(CASES / name, columns=1)
+    check_span(time, SPAN_S)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("osc_stops_early.txt", "ends at 0.0012 s, short of the 0.0018 s span"),
+    ("osc_one_step_short.txt", "short of the 0.0018 s span"),
+])
+def test_waveform_short_of_the_span_raises(name, match):
+    time, _ = read_wrdata(CASES / name, columns=1)
+    with pytest.raises(ValueError, match=match):
+        check_span(time, SPAN_S)
+
+
+@pytest.mark.parametrize("time, span, match", [
+    ([0.0, 1e-3], 0.0, "span must be positive"),
+    ([0.0, 1e-3], float("nan"), "span must be positive"),
+    ([1e-3], 1e-3, "at least 2 samples"),
+    ([0.0, float("nan")], 1e-3, "finite"),
+])
+def test_bad_span_check_raises(time, span, match):
+    with pytest.raises(ValueError, match=match):
+        check_span(time, span)
