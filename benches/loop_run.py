@@ -38,19 +38,12 @@ DECK = """\
 .include {netlist}
 .include {root}/spice/sunchill_osc.spice
 .temp {temp_c}
-.options method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
 
-* supply, 10 us edge through the pad resistance
-vsupply vsource 0 pwl(0 0 10u {vdd})
-rsupply vsource vdd 10
-
-* bench reference through its source impedance
-vref vref_source 0 {vref}
-rref vref_source vref 100k
-cref vref 0 1p
-
-xdut vdd 0 vref osc sunchill_osc
-cosc osc 0 5f
+* supply ramp and loop fixture, after the header so that these values win
+.param vdd = {vdd}
+.param vref = {vref}
+.param supply_ramp = 10u
+.include {root}/benches/loop_fixture.spice
 
 .control
 set num_threads=1

@@ -5,21 +5,9 @@
 
 .include $ROOT/spice/sunchill_osc.spice
 
-* Gear integration, because trapezoidal steps across the reset edges leave
-* RAMP up to 0.25 V below ground in some cycles. The tight tolerances hold
-* the period to a few ppm from cycle to cycle, and gmin is lowered because
-* the default 1 pS across each junction is a tenth of a percent of I0.
-.options method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
-
-vsupply vsource 0 pwl(0 0 1m {vdd})
-rsupply vsource vdd 10
-
-vref vref_source 0 {vref}
-rref vref_source vref 100k
-cref vref 0 1p
-
-xdut vdd 0 vref osc sunchill_osc
-cosc osc 0 5f
+* supply ramp and loop fixture
+.param supply_ramp = 1m
+.include $ROOT/benches/loop_fixture.spice
 
 .control
 set num_threads=1
