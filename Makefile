@@ -2,12 +2,15 @@
 # Makefile : build, test and sign-off targets for SUNCHILL
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
-PYTHON   ?= python3
+PDK_ROOT    ?= /opt/pdk
+PDK         ?= sky130A
+BUILD       := build
+VENV        := $(BUILD)/venv
+BASE_PYTHON ?= python3
+PYTHON      ?= $(VENV)/bin/python
+PACKAGES    := numpy pytest
 export PDK_ROOT PDK
 
-BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
@@ -16,9 +19,28 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout plot test signoff demo core-curvature crossings mismatch clean
+.PHONY: all netlists layout plot venv test signoff demo core-curvature crossings mismatch clean
 
 all: netlists layout
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+# The packages go into a virtual environment under build/, so a fresh user
+# needs no pip of their own. A PYTHON given on the command line is used as it
+# is, with whatever packages it already has.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_READY := $(VENV)/installed
+endif
+
+venv: $(PYTHON_READY)
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV) || { echo "$(BASE_PYTHON) cannot make a virtual environment (venv or ensurepip missing)"; rm -rf $(VENV); exit 1; }
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -54,7 +76,7 @@ doc/ptat_core_layout.png: $(BUILD)/layout/ptat_core.gds layout/plot_layout.py
 # Product tests, sign-off and the main job
 # ----------------------------------------------------------------------------
 
-test:
+test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
@@ -62,21 +84,21 @@ signoff: netlists layout
 	    signoff run $$config || exit 1; \
 	done
 
-demo: netlists
+demo: netlists $(PYTHON_READY)
 	$(PYTHON) benches/demo.py
 
 # core, leakage, loop and whole benches at the crossings, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high,fs_typ,sf_typ
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim benches/crossings.toml core leakage loop whole --corner $(CROSSINGS) --samples 0
 
 # 30 calibration samples at each corner, outside CI
-mismatch: netlists
+mismatch: netlists layout
 	signoff sim benches/mismatch.toml calibration --samples 30
 
 # ptat_core alone over temperature against the K_TC derivation, in build/core_curvature
-core-curvature: netlists
+core-curvature: netlists $(PYTHON_READY)
 	$(PYTHON) benches/core_curvature.py
 
 clean:

@@ -4,11 +4,14 @@
 """Trim the whole loop at -20 C and +30 C, then read it at 10 C.
 
 Runs the schematic netlists from build/xschem with the kit's typical models,
-outside signoff, in build/demo.
+outside signoff, in build/demo. The three points run at once, one ngspice
+each, and each is printed as it finishes.
 """
 
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from loop_run import ROOT, RunError, settled_frequency
@@ -37,17 +40,29 @@ def main():
     netlist.write_text("".join(
         (ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
 
-    counts = {}
-    try:
-        for temp_c in TRIM_C + (READ_C,):
-            freq = settled_frequency(f"temp_{temp_c:+.0f}", temp_c, VDD_V,
-                                     work=work, header=header, netlist=netlist, vref=VREF_V)
-            counts[temp_c] = calibration.count_from_frequency(freq)
-            print(f"{temp_c:+6.1f} C  {freq * 1e-3:9.4f} kHz  count {counts[temp_c]}")
-    except RunError as error:
-        print(error, file=sys.stderr)
-        return 1
+    # three points at once
+    points = TRIM_C + (READ_C,)
+    print(f"running {len(points)} loop points at once in {work}", flush=True)
+    start = time.monotonic()
+    pairs = []
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        runs = {pool.submit(settled_frequency, f"temp_{temp_c:+.0f}", temp_c, VDD_V, work=work,
+                            header=header, netlist=netlist, vref=VREF_V): temp_c
+                for temp_c in points}
+        for run in as_completed(runs):
+            temp_c = runs[run]
+            try:
+                freq = run.result()
+            except RunError as error:
+                print(error, file=sys.stderr)
+                return 1
+            count = calibration.count_from_frequency(freq)
+            pairs.append((temp_c, count))
+            print(f"{temp_c:+6.1f} C  {freq * 1e-3:9.4f} kHz  count {count}  "
+                  f"({time.monotonic() - start:.0f} s)", flush=True)
+    counts = calibration.count_table(pairs)
 
+    # trim and reading
     trim = calibration.two_point_trim(counts[TRIM_C[0]], counts[TRIM_C[1]])
     reading = calibration.temperature_c(trim, counts[READ_C], done=True, overflow=False)
     print(f"trim: k = {trim.k:.6g} counts/K, b = {trim.b:.6g}, K_TC = {trim.k_tc:.4e} /K")
