@@ -9,19 +9,21 @@ SUNCHILL ptat_core start-up, supply and step testbench
 .options reltol=1e-5 abstol=1e-15 method=gear gmin=1e-15
 
 * ----------------------------------------------------------------------------
-* VBP load, the comparator and one-shot themselves
+* VBP load, every device that the comparator and one-shot hang on VBP
 * ----------------------------------------------------------------------------
 
-* Both blocks sit in their ramp state (INP below INN, OUT high, RST low), so
-* VBP carries exactly the gates and drains that it carries while C0 charges.
+* The devices are copies of comparator M1, M7, M8 and oneshot M1, M4, with
+* their drains and sources where they sit while C0 charges (OUT high, RST
+* low). Copies rather than the two cells keep this bench on ptat_core alone,
+* so that the drawn core can be signed off by itself.
 .subckt vbp_load vdd vbp
-vinp  inp_source  0    0.2
-rinp  inp_source  inp  100k
-vinn  inn_source  0    {vref}
-rinn  inn_source  inn  100k
-xcmp  vdd 0 inp inn vbp out comparator
-xos   vdd 0 out vbp rst rstb osc oneshot
-cosc  osc 0 5f
+vtail  tail  0    1.0
+vp1    p1    0    {vdd - 0.45}
+xtail  tail  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=4   W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xload  vdd   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=4   W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xfb    vdd   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=8   W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin    0     vbp  p1   vdd sky130_fd_pr__pfet_01v8 L=1   W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrip  vdd   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 .ends
 
 * ----------------------------------------------------------------------------
