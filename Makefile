@@ -19,7 +19,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout plot venv test signoff demo core-curvature crossings mismatch clean
+.PHONY: all netlists layout plot calibration-plot venv test signoff demo core-curvature crossings mismatch clean
 
 all: netlists layout
 
@@ -71,6 +71,18 @@ plot: doc/ptat_core_layout.png
 
 doc/ptat_core_layout.png: $(BUILD)/layout/ptat_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# Trimmed error of the calibration bench on the schematic core and on the
+# extracted one, from two finished runs that the titles name
+SCHEMATIC_RUN   ?= build/signoff/schematic
+EXTRACTED_RUN   ?= build/signoff/sunchill
+SCHEMATIC_TITLE ?= schematic core, signoff sim calibration --schematic
+EXTRACTED_TITLE ?= extracted core, signoff run signoff/sunchill.toml
+
+calibration-plot: $(PYTHON_READY)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plot_calibration.py doc/calibration_error.png \
+	    $(SCHEMATIC_RUN) "$(SCHEMATIC_TITLE)" $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
 
 # ----------------------------------------------------------------------------
 # Product tests, sign-off and the main job

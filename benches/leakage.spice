@@ -5,7 +5,7 @@ SUNCHILL RAMP leakage against the charging current
 
 .options reltol=1e-5 abstol=1e-15 method=gear gmin=1e-15
 
-* RAMP is split from ICHG and both are held just below VREF, where the
+* RAMP is split from ICHG and both are held 50 mV below VREF, near where the
 * switch drain sees its largest voltage in the ramp. Every device that hangs
 * on RAMP in the loop hangs on it here, with the comparator and one-shot in
 * their ramp state, so the switch gate sits where the one-shot holds it.
@@ -14,9 +14,9 @@ vsup   sup    0     pwl(0 0 1m {vdd})
 rsup   sup    vdd   10
 
 xcore  vdd    0     ichg vbp ptat_core
-vchg   ichg   0     {vref - 5m}
+vchg   ichg   0     {vref - 50m}
 
-vramp  ramp   0     {vref - 5m}
+vramp  ramp   0     {vref - 50m}
 vref   vref_source 0 {vref}
 rref   vref_source inn 100k
 cref   inn    0     1p

@@ -216,3 +216,247 @@ the same counts, so the -55 C stretch row is met. The loop's own fit
 (fit_k_tc, 5.14e-4 /K) lies below the core's because the loop delay adds
 curvature of its own. The calibration bench prints that fit for information,
 and it is never shipped.
+
+2. Failures met in the second cut
+=================================
+
+The second cut sized the core for matching, drew it in Magic and put its
+extraction into every bench. The failures below were met on the way.
+
+2.1 Matching of the core
+------------------------
+
+The core bench was run with 20 kit-mismatch samples at tt on the schematic
+(`signoff sim signoff/sunchill.toml core --corner tt --samples 20`) for each
+candidate sizing in the table below, which gives the spread (σ) of I0 and
+V(R0). The pair and mirror sizes are W/L in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 26 26
+
+   * - Pair unit
+     - Mirror device
+     - σ of I0
+     - σ of V(R0)
+   * - 8/4
+     - 2/8
+     - 8.4%
+     - 6.1%
+   * - 16/8
+     - 2/8
+     - 8.1%
+     - 5.8%
+   * - 8/4
+     - 4/16
+     - 4.7%
+     - 3.6%
+   * - 16/8
+     - 4/16
+     - 4.1%
+     - 3.0%
+   * - 8/4
+     - 8/16
+     - 3.8%
+     - 3.1%
+   * - 16/8
+     - 8/16
+     - 3.1%
+     - 2.3%
+   * - 16/8
+     - 16/16
+     - 2.3%
+     - 1.8%
+   * - 32/8
+     - 16/16
+     - 2.2%
+     - 1.6%
+
+The core mirror dominated, so the pair alone gained little. The mirror of
+W/L = 1 (16/16) met its matching but raised core_supply at ss_cold from 0.18
+to 0.22 %/V, because its lower Vsg took about 47 mV from the pfet cascodes.
+The mirror devices are therefore 8/16, drawn as two units of 4/16 each, and
+the pair units 16/8. M9 and M27 went from W = 1 um to W = 2 um at L = 16 um,
+so that they keep their share of I0 (about I0/2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A pfet mirror of L = 32 um gave "could not find a valid modelname".
+     - pfet_01v8 has no model bin beyond L = 20 um.
+     - Mirror units at L = 16 um.
+   * - core_supply rose to 0.22 %/V at ss_cold with mirror devices of
+       W/L = 1.
+     - The lower Vsg of the wider mirror left the pfet cascodes about
+       47 mV less headroom.
+     - Mirror devices of W/L = 0.5.
+
+2.2 Drawn core
+--------------
+
+The failures below were met while the core was drawn and brought to a clean
+DRC and an LVS match under `signoff run signoff/ptat_core.toml`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Devices were all drawn at the origin.
+     - The kit's device generators paint at the origin.
+     - Each unit is drawn in its own cell and placed as an instance.
+   * - Ties and vias missed the channel of units with a gate contact on one
+       side only.
+     - The generator centres the cell outline, not the channel.
+     - The script measures the channel centre and offsets the placement.
+   * - M23's gate floated, M26 was unconnected and ARM extracted shorted to
+       VDD.
+     - Tcl integer division gave 1/2 = 0 for the L = 1 and W = 1 devices.
+     - Sizes are written as floating-point values.
+   * - m1.2 spacing between a dummy tie and a via pad.
+     - The tie ran 0.07 um from the pad.
+     - The tie runs over the via.
+   * - m3.6 at the top plate of C1.
+     - The m3 pad of the via2 and via3 stack was too small.
+     - A 0.6 um m3 patch.
+   * - LU.2 in Magic's full rules.
+     - nfets lay more than 15 um from a p-tap.
+     - Tap rows under and over the pair row.
+   * - Diffusion and li spacing at the new tap rows.
+     - Their contacts were set in from the guard ring.
+     - Tap diffusion and li run into the ring, with contacts 0.6 um in.
+   * - Port labels moved off their nets.
+     - Magic moves labels that sit on contacts onto the via layers.
+     - Labels sit on plain metal.
+   * - A failed script still left make satisfied.
+     - Magic exits 0 after a Tcl error.
+     - The make target removes the GDS first and checks that it exists.
+   * - The own row of signoff/ptat_core.toml could not pass.
+     - The core bench loaded VBP with the comparator and one-shot cells,
+       which are not drawn, and kind analog judges only drawn blocks.
+     - The core bench loads VBP with copies of the five devices that those
+       cells hang on it, at their ramp-state drain and source voltages.
+   * - function_corners and ramp_peak gave no value at ss_cold on the
+       extracted core.
+     - The ninth rising edge after 1.2 ms fell at 1.8034 ms, after the end
+       of the 1.8 ms run.
+     - The whole bench runs to 1.9 ms.
+
+On the extracted core the peak start-up injection at tt rose from 22 nA to
+about 108 nA, because the long ARM wire couples about 6 fF to VDD and to VPM.
+The injection still stops once the core conducts (start_ms 1.06 ms at tt), and
+the leak after start is unchanged (0.096 pA at tt).
+
+2.3 Measurement code
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - step_response reported a 0.1% settling time of 18.57 us for a
+       second-order step whose exact value is 16.67 us.
+     - The exit from the band was interpolated on the absolute deviation,
+       which folds when the next sample lies across the final value.
+     - The exit is interpolated on the band edge of the outside sample's
+       sign.
+   * - An empty waveform raised IndexError in step_response.
+     - No length check.
+     - It raises ValueError.
+
+2.4 Corner crossings
+--------------------
+
+The specified ranges allow the crossings below, each beyond the three corners
+of sign-off. `make crossings` ran the core, leakage, loop and whole benches at
+them once, on 2026-12-24, with the extracted core (the loop bench holds the
+three schematic cells only). The leakage figures are from a second run of the
+leakage bench after the fix in the table that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Crossing
+     - start_ms
+     - core %/V
+     - settle us
+     - leak ppm
+     - stretch ns
+     - kHz
+     - uW
+   * - ss, -40 C, 1.95 V, RC high
+     - 1.079
+     - 0.161
+     - 257
+     - 0.16
+     - 41.4
+     - 14.90
+     - 0.110
+   * - ff, +40 C, 1.5 V, RC low
+     - 1.039
+     - 0.095
+     - 190
+     - 33.9
+     - 30.6
+     - 29.75
+     - 0.133
+   * - ss, -40 C, 1.5 V, RC low
+     - 1.055
+     - 0.155
+     - 196
+     - 0.12
+     - 41.2
+     - 25.03
+     - 0.112
+   * - ff, +40 C, 1.95 V, RC high
+     - 1.070
+     - 0.098
+     - 247
+     - 45.7
+     - 30.6
+     - 17.72
+     - 0.132
+   * - fs, 27 C, 1.8 V
+     - 1.057
+     - 0.092
+     - 220
+     - 3.5
+     - 31.0
+     - 22.53
+     - 0.136
+   * - sf, 27 C, 1.8 V
+     - 1.054
+     - 0.106
+     - 216
+     - 25.8
+     - 32.6
+     - 22.54
+     - 0.139
+
+Every row that these benches judge was met at every crossing. The loop supply
+delay stayed between -0.071 and -0.037 us/V, the overshoot of I0 after the
+supply steps below 1e-4 %, and the RAMP peak between 0.414 and 0.417 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The leakage bench read 1.3e10 ppm at fs, 27 C.
+     - RAMP was held 5 mV below VREF, within the comparator's offset at fs,
+       so the comparator tripped and the one-shot closed the switch. The
+       bench, not the loop, was at fault.
+     - RAMP and ICHG are held 50 mV below VREF. The bench prints rst_v, and a
+       closed switch reads as a leakage far over the row's limit.

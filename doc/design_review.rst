@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst : SUNCHILL plan review findings and their coverage
+.. design_review.rst : SUNCHILL review findings and their coverage
 .. ----------------------------------------------------------------------------
 
 =========================
@@ -9,10 +9,11 @@ SUNCHILL design review
 1. Findings
 ===========
 
-The plan was broken on concrete cases before design work, and each finding
-below was fixed in the plan or left with its reason. The last column names
-the bench or test of this project that covers it. Benches are those of the
-sign-off configuration of kind models (schematic netlists of the leaf cells).
+The architecture was broken on concrete cases before design work, and each
+finding below was fixed in the architecture or left with its reason. The last
+column names the bench or test of this project that covers it. Benches are
+those of the sign-off configuration of kind models, which simulates the
+extracted ptat_core and the schematics of the other leaf cells.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +102,13 @@ sign-off configuration of kind models (schematic netlists of the leaf cells).
      - The kit's kt2 is larger than first assumed, so the best single K_TC is
        near 9.4e-4 to 1.0e-3 /K.
      - K_TC derived from the kit's cards over the specified range.
-     - pytest derivation test and the calibration rows.
+     - Superseded by FC-1 in Section 3. The folded value was wrong, and the
+       kit's value is now 6.09e-4 /K.
 
 2. Second review
 ================
 
-A second reading of the plan and the specification gave the cases below.
+A second reading of the architecture and the specification gave the case below.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +125,98 @@ A second reading of the plan and the specification gave the cases below.
        START asserted at every corner, fail unless DONE rises and COUNT equals
        the measured frequency within one count, and average power over that
        conversion. The case is listed pending until the control exists.
+
+3. Review of the first cut and of the drawn core
+================================================
+
+The first cut was reviewed by reading its netlists, benches and product code
+and by short runs outside CI. The architecture for the drawn core was then
+reviewed by reading. Each case below was fixed at its cause, and the last
+column names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - FC-1
+     - serious
+     - K_TC folded the TC2 of res_high_po into one constant (9.49e-4 /K).
+       The simulated core alone wants about 6.4e-4 /K, and the loop read up
+       to 0.9 C high at the cold end.
+     - The derivation solves the pair from the BSIM4 currents of its bin,
+       which carry the moderate-inversion term that bends V(R0)/T upwards at
+       the cold end, and R0 from its card. The kit's value is 6.09e-4 /K,
+       never fitted to the judged counts.
+     - pytest holds derive_k_tc() to the shipped constant and checks the
+       term on known answers; make core-curvature compares predicted and
+       simulated V(R0)/T and R0(T) on ptat_core alone; the calibration bench
+       prints fit_k_tc beside k_tc for information; cal_error_55 attempted
+       again.
+   * - FC-2
+     - serious
+     - ptat_core's VBN leg drew 10 nA and drove no device, and the core bench
+       loaded VBN with devices the loop does not have.
+     - Leg and port removed from ptat_core, oneshot and sunchill_osc. The core
+       bench loads VBP with copies of every device that the comparator and
+       one-shot hang on it.
+     - whole bench power_uw at tt (0.163 uW before, 0.138 uW after on the
+       schematic); core bench start_ms at every corner.
+   * - FC-3
+     - serious
+     - Kit mismatch spread the 27 C frequency by 11% (σ) at tt, with the
+       core mirror and the pair dominating.
+     - Pair units W = 16 um, L = 8 um in a common-centroid row, each mirror
+       device two units of W = 4 um, L = 16 um, interdigitated. I0 spreads
+       by 3.1% (σ) at tt over 20 samples of the core bench, against 8.4%.
+     - Own rows cal_error_mismatch (8 samples at tt, 1.5 C) and
+       startup_frequency (30 samples at ss_cold, 10 kHz); make mismatch, 30
+       samples at each corner, recorded in the design notes.
+   * - FC-4
+     - minor
+     - core.supply_drift_pct was printed and judged by nothing.
+     - Removed. The settling of I0 after each supply step is now a figure of
+       its own, step_settle_us.
+     - Own row core_step_settle (400 us).
+   * - FC-5
+     - moderate
+     - error_c returned -1.0 when every error was NaN, duplicate temperatures
+       were dropped, temperature_c defaulted DONE high and OVERFLOW low,
+       two_point_trim took negative and over-range counts, and loop_run took a
+       waveform that stopped short of its span.
+     - Each raises. DONE and OVERFLOW are required arguments, and counts
+       must lie in 0 to 65535.
+     - pytest cases in tests/cases (bad_calibration_inputs.json and the
+       osc_*.txt waveforms).
+   * - FC-6
+     - minor
+     - The README quoted K_TC fits that no run made and described settling
+       loosely, the set-up needed a manual pip step, the demo ran its points
+       in turn, and the loop fixture was written out four times.
+     - Figures from runs only, the settling check described as it is, make
+       test and make demo install numpy and pytest into build/venv, the demo
+       runs its points at once, and benches/loop_fixture.spice serves every
+       whole-loop deck.
+     - make test and make demo from a clean clone, as a user with an empty
+       HOME and no pytest.
+   * - RV-1
+     - serious
+     - The core bench read the start-up leg through a device probe, which the
+       extraction renumbers, so every core figure would be void on the drawn
+       core.
+     - Every core figure comes from ports or named nets. The injector is read
+       through a replica driven by the core's ARM and VPM nets, and stability
+       is judged from I0 after 10 us supply steps.
+     - core bench on the extracted core at every corner; own rows
+       core_step_overshoot (10%) and core_step_settle (400 us).
+   * - RV-2
+     - serious
+     - no_pair_cascodes patched the schematic only, so with the layout key set
+       the unchanged layout was simulated and the slip went uncaught.
+     - The patch changes the schematic and the layout script alike, so LVS
+       still matches and the extraction carries the slip.
+     - fault no_pair_cascodes against core_supply, on the extracted core.
