@@ -11,7 +11,6 @@ build/core_curvature. Run it by hand or with `make core-curvature`.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sunchill import calibration, derivation  # noqa: E402
+
+from loop_run import RunError, run_deck  # noqa: E402
 
 TEMPERATURES_C = [-55.0 + 5.0 * step for step in range(20)] + [calibration.T0_K - calibration.KELVIN]
 SPECIFIED_C    = (-40.0, 40.0)
@@ -139,24 +140,13 @@ def header_text(pdk_root):
 # ----------------------------------------------------------------------------
 
 def simulate(temp_c, folder, header, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / "core.spice"
-    deck.write_text(DECK.format(
-        temp_c=f"{temp_c:g}", header=header, netlist=netlist, ramp=RAMP_S, vdd=VDD_V,
-        ichg=ICHG_V, span=SPAN_S, resistor=_resistor_chain(), measures=_measures()))
-    log = folder / "core.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-
-    # the deck's .temp must be the one simulated
-    match = re.search(r"Doing analysis at TEMP = ([-0-9.eE+]+)", text)
-    if status != 0 or match is None or re.search(r"^\s*Error", text, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder} (exit {status})")
-    if abs(float(match.group(1)) - temp_c) > 1e-6:
-        raise BenchError(f"{folder}: ran at {match.group(1)} C, not {temp_c} C")
+    try:
+        text = run_deck(folder, DECK.format(
+            temp_c=f"{temp_c:g}", header=header, netlist=netlist, ramp=RAMP_S, vdd=VDD_V,
+            ichg=ICHG_V, span=SPAN_S, resistor=_resistor_chain(), measures=_measures()),
+            temp_c, spiceinit=SPICEINIT, name="core")
+    except RunError as error:
+        raise BenchError(str(error)) from None
 
     values = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):

@@ -60,27 +60,35 @@ class RunError(RuntimeError):
     pass
 
 
-def _simulate(folder, temp_c, vdd, span, header, netlist, vref):
+def run_deck(folder, text, temp_c, spiceinit=SPICEINIT, name="loop"):
+    """Write the deck into folder, run ngspice there and return its log.
+
+    The run fails unless ngspice exits cleanly at temp_c, since the header's
+    corner temperature would otherwise win over the deck's own.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    wave = folder / "osc.txt"
-    wave.unlink(missing_ok=True)
-    deck = folder / "loop.spice"
-    deck.write_text(DECK.format(
-        temp_c=temp_c, vdd=vdd, span=span, wave=wave.name, root=ROOT,
-        header=header, netlist=netlist, vref=vref))
-    log = folder / "loop.log"
+    (folder / ".spiceinit").write_text(spiceinit)
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
+    log_text = log.read_text(errors="replace")
 
-    # the header sets the corner's temperature, so the deck's own must win
-    match = re.search(r"Doing analysis at TEMP = ([-0-9.eE+]+)", text)
-    if status != 0 or match is None or re.search(r"^\s*Error", text, re.M | re.I):
+    match = re.search(r"Doing analysis at TEMP = ([-0-9.eE+]+)", log_text)
+    if status != 0 or match is None or re.search(r"^\s*Error", log_text, re.M | re.I):
         raise RunError(f"ngspice failed in {folder} (exit {status})")
     if abs(float(match.group(1)) - temp_c) > 1e-6:
         raise RunError(f"{folder}: ran at {match.group(1)} C, not {temp_c} C")
+    return log_text
+
+
+def _simulate(folder, temp_c, vdd, span, header, netlist, vref):
+    wave = folder / "osc.txt"
+    wave.unlink(missing_ok=True)
+    run_deck(folder, DECK.format(temp_c=temp_c, vdd=vdd, span=span, wave=wave.name, root=ROOT,
+                                 header=header, netlist=netlist, vref=vref), temp_c)
 
     try:
         time, traces = period.read_wrdata(wave, columns=1)

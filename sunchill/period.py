@@ -17,7 +17,8 @@ SPAN_TOLERANCE = 1e-9
 # Crossings and periods
 # ----------------------------------------------------------------------------
 
-def _waveform(time, value):
+def waveform(time, value):
+    """Time and value as float arrays, refused unless finite and strictly in time order."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -37,7 +38,7 @@ def crossings(time, value, level, edge="rising"):
         raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
     if not math.isfinite(level):
         raise ValueError(f"level must be finite, got {level}")
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
 
     before, after = value[:-1], value[1:]
     if edge == "rising":

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import period
+
 
 @dataclass(frozen=True)
 class StepResponse:
@@ -24,16 +26,7 @@ def step_response(time, value, start, end, band=1e-3, tail=50e-6):
     after the peak, as a percentage of the peak. Settling is the time from
     start until the value stays within band of its final value.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError(f"time and value must be 1-D of one length, got {time.shape} and {value.shape}")
-    if time.size < 2:
-        raise ValueError(f"waveform has {time.size} samples, at least 2 samples are needed")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0.0):
-        raise ValueError("time is not strictly increasing")
+    time, value = period.waveform(time, value)
     for name, number in (("start", start), ("end", end), ("band", band), ("tail", tail)):
         if not math.isfinite(number):
             raise ValueError(f"{name} must be finite, got {number}")

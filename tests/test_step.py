@@ -159,7 +159,7 @@ GOOD_TIME, GOOD_VALUE = second_order_step(1.0, 2.0)
 
 
 @pytest.mark.parametrize("time, value, match", [
-    ([], [], "at least 2 samples"),
+    ([], [], "at least 2"),
     (None, None, "1-D"),
     (GOOD_TIME, None, "1-D"),
     (GOOD_TIME, GOOD_VALUE[:-1], "one length"),
@@ -168,7 +168,7 @@ GOOD_TIME, GOOD_VALUE = second_order_step(1.0, 2.0)
     (GOOD_TIME[::-1], GOOD_VALUE, "not strictly increasing"),
     (GOOD_TIME[GOOD_TIME < 600e-6], GOOD_VALUE[GOOD_TIME < 600e-6], "waveform spans"),
     (GOOD_TIME[GOOD_TIME > 150e-6], GOOD_VALUE[GOOD_TIME > 150e-6], "waveform spans"),
-    ([0.0], [1.0], "at least 2 samples"),
+    ([0.0], [1.0], "at least 2"),
 ], ids=["empty", "missing", "missing value", "unequal lengths", "garbled text", "NaN sample",
         "time backwards", "ends before the end", "starts after the start", "one sample"])
 def test_bad_waveform_raises(time, value, match):
