@@ -460,3 +460,54 @@ supply steps below 1e-4 %, and the RAMP peak between 0.414 and 0.417 V.
        bench, not the loop, was at fault.
      - RAMP and ICHG are held 50 mV below VREF. The bench prints rst_v, and a
        closed switch reads as a leakage far over the row's limit.
+
+2.5 Calibration over mismatch
+-----------------------------
+
+`make mismatch` ran 30 fixed-seed samples of the calibration bench at each
+corner on 2026-12-24, with the extracted core, each sample trimmed at its own
+-20 C and +30 C points with the kit's K_TC. The tt samples came from a first
+run whose row named no corners, so signoff drew samples at tt only. The row
+now names all three, and a second run
+(`signoff sim benches/mismatch.toml calibration --samples 30 --corner
+ss_cold,ff_hot`) drew those at ss_cold and ff_hot. The results are given
+below. No sample failed, and every sample oscillated and settled at every
+temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Corner
+     - Samples
+     - Nonlinear, least
+     - Nonlinear, median
+     - Nonlinear, worst
+     - Linear, worst
+     - σ of the +30 C count
+   * - tt
+     - 30
+     - 0.068 C
+     - 0.270 C
+     - 0.556 C
+     - 1.289 C
+     - 3.7%
+   * - ss_cold
+     - 30
+     - 0.036 C
+     - 0.217 C
+     - 0.490 C
+     - 1.256 C
+     - 3.7%
+   * - ff_hot
+     - 30
+     - 0.052 C
+     - 0.276 C
+     - 0.618 C
+     - 1.248 C
+     - 3.7%
+
+The first run took 13 min 53 s of wall time and 95 CPU-minutes on 8 cores
+for 33 runs (the three nominal corners and 30 samples at tt). The count
+spread near room temperature, 3.7% (σ), compares with the 11% that five
+samples of the first cut gave for the frequency at 27 C.
