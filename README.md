@@ -27,103 +27,183 @@ The analog loop and the control are connected as shown below.
     VDD ──┬──────────────┬─────────────────┬──────────────┐
       ptat_core       timing_cap        comparator       oneshot ──RST, RSTB──> timing_cap switch
       ICHG ──p·I0──> C0 (RAMP) ──INP──>   ──OUT (CMP)──>  ──OSC──> sunchill_ctrl (÷4, window counter)
-      VBP, VBN bias ──────────────────────┴──────────────┘        CLK_REF, START, WINDOW ──┘
+      VBP bias ───────────────────────────┴──────────────┘        CLK_REF, START, WINDOW ──┘
                                 VREF ──INN─┘
 
-## 2. Blocks
+The converter core, ptat_core, is a 2:1 nfet_01v8 pair over R0 (ten
+res_high_po segments, 2.1 MOhm) with nfet cascodes on both pair drains, a
+cascoded pfet mirror, a leaky start-up leg that a core mirror switches off, a
+cascoded output mirror (p = 1) and a PTAT bias leg (VBP) for the comparator
+and one-shot. The pair units (W = 16 um, L = 8 um) sit in one common-centroid
+row, and the mirror devices are two units each (W = 4 um, L = 16 um),
+interdigitated, because kit mismatch in the mirror set most of the spread of
+I0.
 
-The blocks and their sources are listed below.
+## 2. Views
 
-| Block | Source | Ports | State |
+The views of the IP and where they live are listed below.
+
+| View | Block | Path | State |
 |---|---|---|---|
-| ptat_core | xschem/ptat_core.sch, layout/ptat_core.tcl | VDD VSS ICHG VBP | drawn, DRC and LVS clean |
-| timing_cap | xschem/timing_cap.sch | VSS RAMP RST RSTB | schematic |
-| comparator | xschem/comparator.sch | VDD VSS INP INN VBP OUT | schematic |
-| oneshot | xschem/oneshot.sch | VDD VSS IN VBP VBN RST RSTB OSC | schematic |
-| sunchill_osc | spice/sunchill_osc.spice | VDD VSS VREF OSC | hand-written SPICE |
-| sunchill_ctrl | not built yet | CLK_REF RST_N START WINDOW[3:0] OSC COUNT[15:0] DONE OVERFLOW | pending |
-| calibration, period | sunchill/calibration.py, sunchill/period.py | Python | product code with pytest tests |
+| Schematic | ptat_core, timing_cap, comparator, oneshot | xschem/*.sch, netlisted to build/xschem/ by `make` | hand-drawn xschem |
+| Netlist | sunchill_osc, the analog loop | spice/sunchill_osc.spice | hand-written SPICE |
+| Layout | ptat_core | layout/ptat_core.tcl, run by `make layout` to build/layout/ptat_core.gds | Magic script, DRC and LVS clean |
+| Layout plot | ptat_core | doc/ptat_core_layout.png, from layout/plot_layout.py (`make plot`) | generated |
+| Model | whole sensor | model/ | not built yet (pending) |
+| RTL | sunchill_ctrl | rtl/ | not built yet (pending) |
+| Benches | every block | benches/*.spice (decks), benches/*.py (command benches) | ngspice |
+| Product code | calibration, K_TC derivation, period and step measurement | sunchill/*.py, tests/ | Python with pytest |
+| Sign-off | whole loop, drawn core | signoff/sunchill.toml, signoff/ptat_core.toml | `signoff run` |
 
-## 3. Results
+## 3. Pins
 
-The table below gives every row of the specification and the project's own
-rows as `signoff run signoff/sunchill.toml` printed them in the CI job
-(`.ci/run`) on a clean clone on 2026-12-23. Every
-figure comes from the schematic netlists of the four leaf cells (no layout is
-drawn yet), simulated in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold
-(ss, 1.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
-+40 C, resistors and capacitors low).
+The pins of the analog loop sunchill_osc and of the drawn core are given
+below. The macro with the control (sunchill) is not built yet.
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
+| Block | Pin | Direction | Supply | Function |
+|---|---|---|---|---|
+| sunchill_osc | VDD | supply | 1.5 to 1.95 V | analog supply |
+| sunchill_osc | VSS | supply | 0 V | ground |
+| sunchill_osc | VREF | input, analog | VDD | comparator reference, 0.4 V from the bench |
+| sunchill_osc | OSC | output, digital | VDD | oscillator output, one pulse a period |
+| ptat_core | VDD, VSS | supply | | |
+| ptat_core | ICHG | output, analog | VDD | charging current p·I0 into C0 |
+| ptat_core | VBP | output, analog | VDD | PTAT bias gate voltage for the comparator and one-shot |
+
+## 4. Key parameters
+
+The parameters below come from the CI job's run of `signoff run
+signoff/sunchill.toml` on the extracted core, with the other three leaf cells
+simulated from their schematics. Min and max are the least and greatest
+value over tt, ss_cold and ff_hot, and typ is the value at tt.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Oscillator frequency at the corner's temperature | 14.85 | 22.53 | 29.84 | kHz |
+| I0 | 7.37 | 10.02 | 11.79 | nA |
+| Calibrated error, -40 to +40 C, nonlinear trim | 0.08 | 0.24 | 0.24 | C |
+| Supply sensitivity, 1.5 to 1.95 V at 27 C | 2.51 | 2.64 | 2.78 | C/V |
+| Average power at 1.8 V, 27 C, analog loop only | | 0.138 | | uW |
+| Core start-up after a 1 ms supply ramp | 1.04 | 1.06 | 1.08 | ms |
+| Core area | | 17,515 | | um² |
+
+## 5. Results
+
+### 5.1 Specification rows
+
+Every row of the specification and the project's own rows are given below as
+the CI job's `signoff run signoff/sunchill.toml` printed them. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.95 V, +40 C, resistors and capacitors low). Every whole-loop
+figure comes from the extracted ptat_core with timing_cap, comparator and
+oneshot from their schematics. The loop bench holds the three schematic cells
+only, and the core bench the extracted core only.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| cal_error_tt | calibration | ≤ 1.5 C | 0.61 C | | | schematic (the row asks for extracted) |
-| cal_error_corners | calibration | ≤ 2.5 C | 0.61 C | 0.55 C | 0.65 C | schematic (the row asks for extracted) |
-| cal_error_55 (stretch) | calibration | ≤ 1.0 C | 1.42 C, missed | | | schematic |
-| function_tt | whole | 12 to 50 kHz | 22.65 kHz | | | schematic |
-| function_corners | whole | 10 to 200 kHz | 22.65 kHz | 14.89 kHz | 30.01 kHz | schematic |
-| core_startup | core | ≤ 1.5 ms | 1.012 ms | 1.016 ms | 1.009 ms | schematic |
-| startup_mismatch | startup | ≥ 10 periods, 30 samples | | 16 to 24 | | schematic |
-| supply_sensitivity | supply | ≤ 4 C/V | 2.67 C/V | 2.54 C/V | 2.81 C/V | schematic |
-| ramp_settle | ramp | ≤ 1% | 2e-7 % | 6e-4 % | 1e-4 % | schematic |
-| power_tt | whole | ≤ 0.5 uW | 0.163 uW | | | schematic, analog loop only |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.163 uW | | | schematic, analog loop only |
-| core_supply (own) | core | ≤ 0.27 %/V | 0.113 %/V | 0.178 %/V | 0.110 %/V | schematic |
-| core_startup_leak (own) | core | ≤ 10 pA | 0.11 pA | 0.0002 pA | 0.46 pA | schematic |
-| loop_stretch (own) | loop | ≤ 50 ns | 31.0 ns | 41.3 ns | 30.0 ns | schematic |
-| loop_supply_delay (own) | loop | ≤ 0.11 us/V | -0.046 us/V | -0.076 us/V | -0.037 us/V | schematic |
-| ramp_peak (own) | whole | ≤ 0.5 V | 0.416 V | 0.414 V | 0.417 V | schematic |
+| cal_error_tt | calibration | ≤ 1.5 C | 0.241 C | | | extracted core |
+| cal_error_corners | calibration | ≤ 2.5 C | 0.241 C | 0.084 C | 0.208 C | extracted core |
+| cal_error_55 (stretch) | calibration | ≤ 1.0 C | 0.575 C | | | extracted core |
+| function_tt | whole | 12 to 50 kHz | 22.53 kHz | | | extracted core |
+| function_corners | whole | 10 to 200 kHz | 22.53 kHz | 14.85 kHz | 29.84 kHz | extracted core |
+| core_startup | core | ≤ 1.5 ms | 1.056 ms | 1.084 ms | 1.045 ms | extracted core |
+| startup_mismatch | startup | ≥ 10 periods, 30 samples | | 19 to 24 | | extracted core |
+| supply_sensitivity | supply | ≤ 4 C/V | 2.64 C/V | 2.51 C/V | 2.78 C/V | extracted core |
+| ramp_settle | ramp | ≤ 1% | 4e-4 % | 8e-4 % | 4e-7 % | extracted core |
+| power_tt | whole | ≤ 0.5 uW | 0.138 uW | | | extracted core, analog loop only |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.138 uW | | | extracted core, analog loop only |
 | model_agreement | model | ≤ 1% | not built | | | |
 | logic_bench, logic_reset | logic | 0 | not built | | | |
 | flow_setup, flow_hold, flow_route | flow | ≥ 0 ns, 0 | not built | | | |
+| core_supply (own) | core | ≤ 0.27 %/V | 0.097 %/V | 0.161 %/V | 0.095 %/V | extracted core |
+| core_startup_leak (own) | core | ≤ 10 pA | 0.096 pA | 0.0006 pA | 0.41 pA | extracted core |
+| core_step_overshoot (own) | core | ≤ 10% | 2e-5 % | 6e-5 % | 1e-5 % | extracted core |
+| core_step_settle (own) | core | ≤ 400 us | 218 us | 257 us | 190 us | extracted core |
+| loop_stretch (own) | loop | ≤ 50 ns | 32.3 ns | 41.4 ns | 31.0 ns | schematic |
+| loop_supply_delay (own) | loop | ≤ 0.11 us/V | -0.046 us/V | -0.071 us/V | -0.033 us/V | schematic |
+| ramp_leakage (own) | leakage | ≤ 270 ppm | 9.3 ppm | 0.16 ppm | 33.9 ppm | extracted core |
+| startup_frequency (own) | startup | ≥ 10 kHz, 30 samples | | 13.30 to 16.26 kHz | | extracted core |
+| cal_error_mismatch (own) | calibration | ≤ 1.5 C, 8 samples | 0.072 to 0.378 C | | | extracted core |
+| ramp_peak (own) | whole | ≤ 0.5 V | 0.416 V | 0.414 V | 0.417 V | extracted core |
 
-Further figures of the same run are listed below, all from the schematic.
+signoff prints "met on the schematic" for every row whose bench holds one of
+the three undrawn cells. The drawn core in those benches is its extraction,
+as the netlists in the run folders show.
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| I0 | 10.05 nA | 7.37 nA | 11.83 nA | core |
-| V(R0) | 21.1 mV | 16.6 mV | 22.0 mV | core |
-| Start-up injection while the core is off | 16.9 nA | 18.3 nA | 16.8 nA | core |
-| Loop delay at 1.5 V and 1.95 V | 1.90, 1.88 us | 2.48, 2.45 us | 1.72, 1.70 us | loop |
-| Delay ratio ε | 0.046 | 0.042 | 0.049 | loop |
-| Switch injection at 1.5 V and 1.95 V | 0.02, 0.06 mV | 0.31, 0.81 mV | 0.20, 0.14 mV | loop |
-| Linear two-point trim, worst error | 0.75 C | 0.82 C | 0.71 C | calibration |
-| Nonlinear two-point trim, worst error | 0.61 C | 0.55 C | 0.65 C | calibration |
+### 5.2 Schematic and extracted core side by side
+
+The core and calibration figures of the same corners are given below on the
+schematic core (`signoff sim signoff/sunchill.toml core calibration
+--schematic --corner tt,ss_cold,ff_hot --samples 0`) and on the extracted core
+(the CI job's run above).
+
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| I0 | 10.018 nA | 10.018 nA | 7.366 nA | 7.366 nA | 11.793 nA | 11.793 nA |
+| V(R0) | 21.03 mV | 21.03 mV | 16.54 mV | 16.54 mV | 21.98 mV | 21.98 mV |
+| start_ms | 1.038 | 1.056 | 1.070 | 1.084 | 1.027 | 1.045 |
+| supply_pct_per_v | 0.097 | 0.097 | 0.161 | 0.161 | 0.095 | 0.095 |
+| step_settle_us | 193 | 218 | 229 | 257 | 167 | 190 |
+| Peak start-up injection | 22 nA | 108 nA | 23 nA | 63 nA | 23 nA | 156 nA |
+| Calibrated error, nonlinear trim | 0.199 C | 0.241 C | 0.183 C | 0.084 C | 0.226 C | 0.208 C |
+| Calibrated error, linear trim | 0.679 C | 0.634 C | 0.695 C | 0.800 C | 0.650 C | 0.669 C |
+| Error at -55 C to +40 C, nonlinear trim | 0.563 C | 0.575 C | | | | |
+| fit_k_tc, information only | 5.14e-4 /K | 5.23e-4 /K | 5.40e-4 /K | 5.83e-4 /K | 4.92e-4 /K | 4.95e-4 /K |
+
+The trimmed error against temperature is plotted below from the same two runs
+(`make calibration-plot`), schematic core on the left and extracted core on
+the right. The dashed curves are the linear trim through the same two points.
+
+![Trimmed error against temperature](doc/calibration_error.png)
+
+The drawn core is shown below (`make plot`). It measures 229 um by 76.5 um
+(17,515 um²), and its width is set by the 210 um segments of R0 at the bottom.
+The pair row and the mirror rows sit above R0, inside a substrate guard ring,
+with the pfets in an n-well ring at the top.
+
+![ptat_core layout](doc/ptat_core_layout.png)
+
+### 5.3 Calibration constant
 
 K_TC is derived from the kit's model cards by sunchill/derivation.py. It solves
 the 2:1 pair from the BSIM4 currents of its nfet_01v8 bin (nshort_model.1 at W
 = 16 um, L = 8 um) and R0 from the res_high_po card (TC1 = 5.14e-4 /K, TC2 =
-1.22e-6 /K²). The single value that minimises the worst predicted residual over
--40 C to +40 C is 6.09e-4 /K, and that value is the one constant in the
+1.22e-6 /K²). The single value that minimises the worst predicted residual
+over -40 C to +40 C is 6.09e-4 /K, and that value is the one constant in the
 calibration code. `make core-curvature` checks it against ptat_core alone at
 tt, whose own best value is 6.07e-4 /K and which the derived value trims to
 0.083 C. Section 1.4 of doc/design_notes.rst names the term that sets the
-curvature. The figures in the tables above were taken before the pair was
-resized, with the earlier constant, 9.49e-4 /K. A typical calibration run with
-6.09e-4 /K (`signoff sim signoff/sunchill.toml calibration --corner tt`) gave
-error_c 0.199 C and error_55_c 0.563 C, against 0.678 C and 1.567 C with
-9.49e-4 /K on the same counts. Its fit_k_tc, a fit to the loop's own counts
-printed for information only, was 5.14e-4 /K.
+curvature, the moderate-inversion term of the pair. The calibration bench
+prints fit_k_tc, a fit to its own counts, for information only. It lies
+below the kit's value because the loop delay adds curvature of its own.
 
-One millisecond of the whole loop costs 8.2 s of CPU time in one ngspice
-thread at tt (whole bench, 1.8 ms in 14.8 s). The CI job on a clean clone
-(`.ci/run`, with its planted fault) took 4 min 0 s of wall time and
-28 CPU-minutes on 8 cores, of which the spec checks of `signoff run` took
-234 s.
+### 5.4 Mismatch and crossings
 
-## 4. Set-up
+`make mismatch` runs 30 calibration samples at each corner, and `make
+crossings` runs the core, leakage, loop and whole benches at the crossings of
+the specified ranges. Both run outside CI, and their results are recorded in
+Section 2 of doc/design_notes.rst. On 2026-12-24, with the extracted core, the
+worst trimmed error over 30 samples was 0.556 C at tt, 0.490 C at ss_cold and
+0.618 C at ff_hot, and every row that the crossings judge was met.
+
+## 6. Set-up
 
 Two commands do all the set-up on a fresh machine with the SKY130 kit under
-$PDK_ROOT (default /opt/pdk), xschem and ngspice on the PATH.
+$PDK_ROOT (default /opt/pdk), xschem, ngspice and Magic on the PATH, and
+python3 with its venv module.
 
-    make demo     # whole-loop runs at -20 C and +30 C, a trim, and a reading at +10 C
+    make demo     # whole-loop runs at -20 C, +10 C and +30 C at once, a trim, and the reading at +10 C
     make test     # the product tests (pytest)
 
-`make demo` netlists the leaf cells and runs the whole loop at the typical
-corner (1.8 V) outside sign-off, in build/demo. It prints the counts, the trim
-and the reading at +10 C with its error. The project's Python needs numpy and
-pytest (`python3 -m pip install numpy pytest`).
+Both create build/venv on first use and install numpy and pytest into it from
+PyPI, so no pip step of your own is needed. `PYTHON=...` selects another
+interpreter that already has the packages. `make demo` netlists the leaf
+cells and runs the whole loop at the typical corner (1.8 V) outside sign-off,
+in build/demo, with the schematic core. It runs its three points as three
+ngspice processes and prints each as it finishes, then the trim and the
+reading at +10 C with its error.
 
-## 5. Sign-off
+## 7. Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, to judge
 its benches against the specification. `make signoff` runs `signoff run` on
@@ -131,31 +211,43 @@ each configuration in signoff/, and `.ci/run` runs the whole CI job (install,
 build, `make test`, `make signoff`, then it prints signoff/pending). The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, the
-project's list of unmet rows and parts not built yet.
+project's list of unmet rows and parts not built yet. signoff/ptat_core.toml
+signs the drawn core off alone (DRC in KLayout and Magic, LVS, capacitance
+extraction and its own row core_supply_drawn), and signoff/sunchill.toml
+simulates that extraction in every bench. Its command benches call
+`python3`, which needs numpy, and `.ci/run` installs it.
 
-The whole bench measures the analog loop only (sunchill_osc, schematic),
-because the conversion control is not built yet. Its power figure therefore
-leaves out the control logic, which is budgeted at up to 20 nA during a
-conversion. Once the control exists, the whole bench must run a WINDOW = 6
-conversion with START asserted at every corner, fail unless DONE rises and
-COUNT equals the measured frequency within one count, and average its power
-over that conversion.
+The whole bench measures the analog loop only (sunchill_osc), because the
+conversion control is not built yet. Its power figure therefore leaves out the
+control logic, which is budgeted at up to 20 nA during a conversion. Once the
+control exists, the whole bench must run a WINDOW = 6 conversion with START
+asserted at every corner, fail unless DONE rises and COUNT equals the
+measured frequency within one count, and average its power over that
+conversion.
 
-The core bench loads VBP and VBN with kit devices of the sizes that the
-comparator and one-shot hang on them, plus 150 fF, rather than with the two
-blocks themselves, and ICHG with 1 pF held near 0.2 V. The loop bench closes
-the comparator, one-shot and timing capacitor around a bench current of
-10 nA·T/300 K. The supply and calibration benches are Python commands
-(benches/supply.py, benches/calibration.py) that run one ngspice at a time,
-each run settled to 0.01% by its own check. One planted fault,
-tests/faults/no_pair_cascodes.patch, leaves out the pair cascodes and must
-fail the own row core_supply. It does in the CI run, and a `signoff sim` of
-the core bench on a patched copy read 15.8 %/V at tt against 0.27 %/V.
+The core bench holds ptat_core alone. It loads VBP with copies of the five
+devices that the comparator and one-shot hang on it, at their ramp-state
+voltages, and ICHG with 1 pF held at 0.2 V through 10 kOhm. Every core figure
+comes from a port or a named net, since the extraction renumbers devices. The
+start-up injector is read through a replica of its device driven by the
+core's ARM and VPM nets, and stability is judged from I0 after three 10 us
+supply steps. The loop bench closes the comparator, one-shot and timing
+capacitor around a bench current of 10 nA·T/300 K. The leakage bench holds
+RAMP and ICHG 50 mV below VREF with the comparator and one-shot in their ramp
+state.
 
-The converter core is drawn by layout/ptat_core.tcl, which `make layout` runs
-in Magic to build/layout/ptat_core.gds (229 um by 76 um, 17,515 um²). Its
-plot is doc/ptat_core_layout.png (`make plot`). signoff/ptat_core.toml signs
-the core off alone (DRC, LVS, capacitance extraction and the own row
-core_supply_drawn), and signoff/sunchill.toml simulates its extraction. A
-second planted fault, tests/faults/missing_via.patch, leaves out the via at
-the source of M1A and must fail LVS.
+The supply and calibration benches are Python commands (benches/supply.py,
+benches/calibration.py) that run one ngspice at a time. Each point is a
+whole-loop run from a 10 us supply edge that counts as settled once the mean
+periods of two consecutive windows of 8 periods agree within 0.01%. A run
+that has not settled is repeated with a longer span (1.8, 2.7, then 4.0 ms),
+and a point that never settles fails the bench. Mismatch samples of the
+calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
+-55 C and -50 C for the stretch row.
+
+The planted faults and what catches them are listed below.
+
+| Fault | Patch | Build | Must fail |
+|---|---|---|---|
+| Pair cascodes left out, in the schematic and the layout script alike | tests/faults/no_pair_cascodes.patch | netlist and layout | core_supply, on the extracted core |
+| Via 1 at the source of pair unit M1A left out | tests/faults/missing_via.patch | layout | LVS of ptat_core |
