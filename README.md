@@ -73,7 +73,7 @@ below. The macro with the control (sunchill) is not built yet.
 ## 4. Key parameters
 
 The parameters below come from the CI job's run of `signoff run
-signoff/sunchill.toml` on the extracted core, with the other three leaf cells
+signoff/sunchill.toml` at commit 676750c on 2026-12-24, on the extracted core, with the other three leaf cells
 simulated from their schematics. Min and max are the least and greatest
 value over tt, ss_cold and ff_hot, and typ is the value at tt.
 
@@ -92,7 +92,8 @@ value over tt, ss_cold and ff_hot, and typ is the value at tt.
 ### 5.1 Specification rows
 
 Every row of the specification and the project's own rows are given below as
-the CI job's `signoff run signoff/sunchill.toml` printed them. The corners are
+the CI job's `signoff run signoff/sunchill.toml` printed them at commit
+676750c on 2026-12-24 (Section 7). The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.95 V, +40 C, resistors and capacitors low). Every whole-loop
 figure comes from the extracted ptat_core with timing_cap, comparator and
@@ -134,8 +135,8 @@ as the netlists in the run folders show.
 
 The core and calibration figures of the same corners are given below on the
 schematic core (`signoff sim signoff/sunchill.toml core calibration
---schematic --corner tt,ss_cold,ff_hot --samples 0`) and on the extracted core
-(the CI job's run above).
+--schematic --corner tt,ss_cold,ff_hot --samples 0`, run on 2026-12-24 with the
+same sources) and on the extracted core (the CI job's run above).
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
@@ -245,7 +246,14 @@ and a point that never settles fails the bench. Mismatch samples of the
 calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
 -55 C and -50 C for the stretch row.
 
-The planted faults and what catches them are listed below.
+The CI job was run on a clean clone of commit 676750c with an empty HOME on
+2026-12-24. It exited 0 after 6 min 26 s of wall time and 47 CPU-minutes on 8
+cores. pytest passed 120 tests, signoff/ptat_core.toml ended SIGNOFF PASS, and
+signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of signoff/pending
+failing. Its spec check took 359 s.
+
+The planted faults and what catches them are listed below. Both were caught
+in that run, no_pair_cascodes with core_supply at 13.9 to 19.2 %/V.
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
