@@ -511,3 +511,42 @@ The first run took 13 min 53 s of wall time and 95 CPU-minutes on 8 cores
 for 33 runs (the three nominal corners and 30 samples at tt). The count
 spread near room temperature, 3.7% (σ), compares with the 11% that five
 samples of the first cut gave for the frequency at 27 C.
+
+3. Failures met in the conversion control
+=========================================
+
+The logic bench runs sunchill_ctrl inside the real-number model in Icarus and
+predicts every change of COUNT, DONE and OVERFLOW to the edge. The failure
+below was met on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A second START 5 to 16 CLK_REF cycles after the first, at 27 C and
+       WINDOW = 6, gave COUNT 12 to 14 in nine of twelve cases, for a window
+       of 11.3 divided OSC periods, and DONE rose at another edge than
+       predicted. At -40 C with the second START after 5 cycles, COUNT was 10
+       for 9.1 periods.
+     - A restart closed the window for one CLK_REF cycle whatever the
+       acknowledge. Before counting was acknowledged, the flush saw ack low at
+       once and reopened the window. The gap of 30.5 us is shorter than a
+       divided OSC period (about 170 us at 27 C), so the oscillator domain
+       missed it, did not restart its counter, and carried the counts of the
+       first window into the second.
+     - A restart keeps a window that is not yet acknowledged open until the
+       acknowledge arrives, then closes it and waits for the acknowledge to
+       fall as before, so the counter always restarts at one.
+
+The window is 2^WINDOW CLK_REF cycles only when counting is acknowledged
+within it. The acknowledge takes up to three divided OSC periods and three
+CLK_REF cycles, which is 24 cycles at -40 C on the model and about 42 cycles
+at the 10 kHz floor of the start-up row. A shorter window stays open until the
+first rising CLK_REF edge after the acknowledge at which bit WINDOW of the
+divider is high, so the benches on the model read 15 to 24 cycles for WINDOW
+from 0 to 3. The count still agrees with the length of the window that was
+open, within one. The window is exact from WINDOW = 6, which the benches use,
+and at 15 in product use.

@@ -72,9 +72,14 @@ module sunchill_ctrl (
     assign window_end = window_div[WINDOW];
 
     // conversion sequence
-    //   flush   window closed, waiting for the oscillator domain to stop
+    //   flush   window closed once acknowledged, waiting for the oscillator
+    //           domain to stop
     //   open    window open until its end, once counting is acknowledged
     //   closing window closed, waiting for the last count to land
+    //
+    // A restart keeps a window that is not yet acknowledged open until it is.
+    // A gap of one CLK_REF cycle is shorter than a divided OSC period, so the
+    // oscillator domain could miss it and carry its count into the new window.
     logic flush;
     logic closing;
 
@@ -86,11 +91,13 @@ module sunchill_ctrl (
             DONE        <= 1'b0;
         end else if (start_edge) begin
             flush       <= 1'b1;
-            window_open <= 1'b0;
+            window_open <= window_open && !ack;
             closing     <= 1'b0;
             DONE        <= 1'b0;
         end else if (flush) begin
-            if (!ack) begin
+            if (window_open) begin
+                if (ack) window_open <= 1'b0;
+            end else if (!ack) begin
                 flush       <= 1'b0;
                 window_open <= 1'b1;
             end
