@@ -19,7 +19,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout plot calibration-plot venv test signoff demo core-curvature crossings mismatch clean
+.PHONY: all netlists layout plot calibration-plot venv test signoff demo core-curvature crossings mismatch logic clean
 
 all: netlists layout
 
@@ -112,6 +112,10 @@ mismatch: netlists layout
 # ptat_core alone over temperature against the K_TC derivation, in build/core_curvature
 core-curvature: netlists $(PYTHON_READY)
 	$(PYTHON) benches/core_curvature.py
+
+# Icarus logic bench and reset test of the control, in build/logic
+logic:
+	$(BASE_PYTHON) benches/logic.py $(BUILD)/logic
 
 clean:
 	rm -rf $(BUILD)
