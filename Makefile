@@ -73,7 +73,8 @@ doc/ptat_core_layout.png: $(BUILD)/layout/ptat_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Trimmed error of the calibration bench on the schematic core and on the
-# extracted one, from two finished runs that the titles name
+# extracted one, and frequency on the extracted one, from finished runs that
+# the titles name
 SCHEMATIC_RUN   ?= build/signoff/schematic
 EXTRACTED_RUN   ?= build/signoff/sunchill
 SCHEMATIC_TITLE ?= schematic core, signoff sim calibration --schematic
@@ -83,6 +84,7 @@ calibration-plot: $(PYTHON_READY)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_calibration.py doc/calibration_error.png \
 	    $(SCHEMATIC_RUN) "$(SCHEMATIC_TITLE)" $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
+	$(PYTHON) doc/plot_frequency.py doc/frequency.png $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
 
 # ----------------------------------------------------------------------------
 # Product tests, sign-off and the main job
