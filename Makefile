@@ -19,9 +19,9 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout plot calibration-plot venv test signoff demo core-curvature crossings mismatch logic clean
+.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch logic clean
 
-all: netlists layout
+all: netlists layout flow
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -85,6 +85,19 @@ calibration-plot: $(PYTHON_READY)
 	$(PYTHON) doc/plot_calibration.py doc/calibration_error.png \
 	    $(SCHEMATIC_RUN) "$(SCHEMATIC_TITLE)" $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
 	$(PYTHON) doc/plot_frequency.py doc/frequency.png $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
+
+# ----------------------------------------------------------------------------
+# Conversion control through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+FLOW_SOURCES := rtl/sunchill_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+flow: $(BUILD)/flow/sunchill_ctrl.spice
+
+# run_flow.py writes the routed netlist sunchill_ctrl.v beside the SPICE one
+$(BUILD)/flow/sunchill_ctrl.spice: $(FLOW_SOURCES)
+	@mkdir -p $(@D)
+	python3 flow/run_flow.py $(@D)
 
 # ----------------------------------------------------------------------------
 # Product tests, sign-off and the main job

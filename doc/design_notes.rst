@@ -550,3 +550,85 @@ divider is high, so the benches on the model read 15 to 24 cycles for WINDOW
 from 0 to 3. The count still agrees with the length of the window that was
 open, within one. The window is exact from WINDOW = 6, which the benches use,
 and at 15 in product use.
+
+4. Failures met in the flow of the control
+==========================================
+
+The conversion control sunchill_ctrl goes through the kit's stock OpenROAD
+flow on sky130hd (`make flow`, or the bench flow of the sign-off
+configuration). The flow repairs at the slow corner (ss, -40 C, 1.44 V) and
+the fast corner (ff, -40 C, 1.95 V) with a 5% derate, and the figures are
+taken afterwards with one corner loaded in each session. The failures below
+were met in the first runs, each with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The flow did not start (no rule for the RTL path).
+     - ORFS sets DESIGN_DIR only after it reads the design configuration.
+     - The configuration finds its own folder from DESIGN_CONFIG.
+   * - Hold repair after CTS found 30 endpoints down to -29.8 ns on the
+       window divider and added 13 delay buffers.
+     - With both corners loaded, a ripple stage's clock takes the slow
+       latency of the stages before it at the fast corner too. One corner at
+       a time, the same paths meet hold.
+     - Registers on divided clocks are left out of hold repair in the flow
+       only, and their hold is judged one corner at a time.
+   * - The tree builder put three clkbuf_8 and clkbuf_16 buffers on CLK_REF
+       (12 sinks) and three on OSC (3 sinks), and port buffering added 24
+       clkdlybuf4s50_1.
+     - The stock flow builds a tree for every clock and buffers every port.
+     - The clocks are removed before CTS and defined again after it, and the
+       ports are left unbuffered. The routed netlist holds no buffer on any
+       clock.
+   * - Every hold path on a window stage read 0.000 ns.
+     - OpenSTA keeps times in single precision, so with true divided periods
+       up to 1 s an edge time near 31 ms has a resolution of about 2 ns.
+     - Each window stage is modelled with two CLK_REF periods. Its edges
+       still fall on falling CLK_REF edges plus the ripple latency.
+   * - Removal of osc_rst_n at the counter failed by 3.36 ns at the slow
+       corner.
+     - The check is made against a divide-by-4 edge right after the release,
+       but the same reset holds both divider stages, so that edge comes two
+       OSC periods later.
+     - A hold false path from osc_reset_sync[1] to OSC_DIV2 and OSC_DIV4,
+       with that reason in the SDC.
+   * - Removal of ref_rst_n failed by 0.10 ns at the slow corner, and START
+       and WINDOW failed hold by up to 0.16 ns.
+     - The clock-to-output time of ref_reset_sync[1] is shorter than the
+       removal time of dfrtp_1 at ss, -40 C. The control inputs are
+       asynchronous to CLK_REF.
+     - Hold repair added one dlygate4sd3_1 on ref_rst_n. The control inputs
+       keep their bound from the input delay and have no hold check.
+
+The results of the first cut are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (the 1 us bound of the domain crossings)
+     - 898.18 ns
+     - 899.65 ns
+   * - Worst hold slack (removal of osc_rst_n at osc_div[0])
+     - 0.094 ns
+     - 0.182 ns
+   * - Detailed router violations
+     - 0
+     - 0
+
+The routed netlist holds 150 cells (51 flip-flops, one hold buffer and two
+tie cells) and 2,178 MOSFETs in its SPICE form. OpenROAD's power report at
+the typical Liberty (tt, 25 C, 1.8 V) gives 43 nW, about 24 nA, with CLK_REF
+at 32.768 kHz, OSC at 25 kHz, the tool's default activity on the data inputs,
+and every window stage at 16 kHz. This is an upper bound for a conversion,
+since the stages above the first halve their rate in turn. A 5 ns
+transient of the netlist held in reset, at tt and 27 C, ends at 2.4 nA of
+supply current.
