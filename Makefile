@@ -19,7 +19,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch logic clean
+.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic conversion-corners clean
 
 all: netlists layout flow
 
@@ -127,6 +127,10 @@ mismatch: netlists layout
 # ptat_core alone over temperature against the K_TC derivation, in build/core_curvature
 core-curvature: netlists $(PYTHON_READY)
 	$(PYTHON) benches/core_curvature.py
+
+# jitter, count noise and reference requirements estimated from .noise, in build/noise
+noise: netlists $(PYTHON_READY)
+	$(PYTHON) benches/noise.py
 
 # Icarus logic bench and reset test of the control, in build/logic
 logic:
