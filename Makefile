@@ -124,6 +124,11 @@ crossings: netlists layout
 mismatch: netlists layout
 	signoff sim benches/mismatch.toml calibration --samples 30
 
+# whole conversion with the control's standard cells as transistors at every
+# corner, outside CI
+conversion-corners: netlists layout flow
+	signoff sim benches/conversion_corners.toml whole_cells --corner tt,ss_cold,ff_hot -j 3
+
 # ptat_core alone over temperature against the K_TC derivation, in build/core_curvature
 core-curvature: netlists $(PYTHON_READY)
 	$(PYTHON) benches/core_curvature.py

@@ -10,8 +10,8 @@ from pathlib import Path
 
 DESIGN = "sunchill_ctrl"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = (["CLK_REF", "RST_N", "START"] + [f"WINDOW[{bit}]" for bit in range(4)] + ["OSC"]
-         + [f"COUNT[{bit}]" for bit in range(16)] + ["DONE", "OVERFLOW", "VPWR", "VGND"])
+PORTS = (["CLK_REF", "RST_N", "START"] + [f"WINDOW{bit}" for bit in range(3, -1, -1)] + ["OSC"]
+         + [f"COUNT{bit}" for bit in range(15, -1, -1)] + ["DONE", "OVERFLOW", "VPWR", "VGND"])
 SUPPLIES = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"}
 OUTPUTS = {"HI", "LO", "Q", "Q_N", "X", "Y", "COUT", "SUM"}
 
@@ -32,10 +32,12 @@ def cell_pins(text):
     return pins
 
 
+# Bus bits lose their brackets (COUNT[3] is COUNT3), as in the macro's ports,
+# since XSPICE reads brackets on an instance line as a vector.
 def node(name):
     name = name.strip().lstrip("\\").strip()
-    safe = re.sub(r"[^A-Za-z0-9_\[\]]", "_", name)
-    return safe
+    name = re.sub(r"\[(\d+)\]", r"\1", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
 def main():
