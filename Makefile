@@ -19,7 +19,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic conversion-corners clean
+.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic model-sweep conversion-corners clean
 
 all: netlists layout flow
 
@@ -140,6 +140,10 @@ noise: netlists $(PYTHON_READY)
 # Icarus logic bench and reset test of the control, in build/logic
 logic:
 	$(BASE_PYTHON) benches/logic.py $(BUILD)/logic
+
+# fitted model from -55 C to +40 C at every corner, in build/model_sweep
+model-sweep: netlists $(PYTHON_READY)
+	$(PYTHON) benches/model_sweep.py
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ module sunchill_model #(
     parameter real A1        = 5.0e-4,
     parameter real A2        = 0.0,
 
-    // timing capacitor, reference and output mirror
+    // capacitance charged on RAMP, reference and output mirror
     parameter real C0        = 1.0e-12,
     parameter real VREF      = 0.4,
     parameter real P         = 1.0,
