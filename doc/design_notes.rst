@@ -632,3 +632,234 @@ and every window stage at 16 kHz. This is an upper bound for a conversion,
 since the stages above the first halve their rate in turn. A 5 ns
 transient of the netlist held in reset, at tt and 27 C, ends at 2.4 nA of
 supply current.
+
+5. Real-number model
+====================
+
+5.1 Form and fit
+----------------
+
+The SystemVerilog model (model/sunchill_model.sv) writes the oscillator
+period as::
+
+    period = C0·VREF/(P·I0(T))·(1 + ε(T)) + τ_fixed,
+    I0(T)  = I0_REF·(T/T_REF)/(1 + A1·dT + A2·dT²),   ε(T) = EPS_REF + EPS_SLOPE·dT
+
+with dT = T - T_REF and T_REF = 300.15 K, and it counts its OSC edges through
+rtl/sunchill_ctrl.sv. The model bench (benches/model.py) fits it at the corner
+that it runs at, from block simulations at that corner only, and
+sunchill/model_fit.py holds the fit. No figure of the whole loop enters it.
+
+1. ptat_core alone is run at -40 C, 27 C and +40 C with the core bench's
+   loads (copies of the VBP devices, ICHG held at 0.2 V through 10 kOhm). The
+   charging current read after 2.5 ms gives I0_REF, A1 and A2, exactly
+   through the three points (P = 1).
+2. In the same run ICHG is then swept from 0 V to VREF at the slope of a
+   C0 ramp. The drop of the current that the core delivers gives the
+   capacitance of its own output node.
+3. The comparator, one-shot and timing capacitor are closed as in the loop
+   bench, at the corner's supply, and fed the fitted I0(T) of each of the
+   three temperatures as charging and bias current. The period of the last
+   two cycles and the RAMP capacitance (current over slope) are read.
+4. C0 is the RAMP capacitance plus the core's output capacitance. The loop
+   delay is the loop period less the time to charge the RAMP capacitance to
+   VREF, and EPS_REF, EPS_SLOPE and TAU_FIXED follow exactly through the
+   three points.
+
+The bench then runs the model in Icarus at -40 C and +40 C, takes its
+frequency from ten periods of OSC and checks it against the equation
+within 1e-6, so that the parameters are known to have reached the model. The
+whole loop (sunchill_osc) runs at the same two temperatures as the
+calibration bench runs it, until two windows of eight periods agree within
+0.01%. agreement_pct is the worse of the two frequency errors of the model.
+
+At tt the delay is close to a constant 4.4% to 4.5% of the ramp at all three
+fitted temperatures, so the split between ε and τ_fixed is poorly set by three
+points. The exact fit trades a negative ε (about -0.1) against a τ_fixed of
+5.8 to 7.2 us, and only their sum is meaningful. The split must not be read as
+a comparator or one-shot delay.
+
+5.2 Agreement
+-------------
+
+The agreement at each corner is given below, as `signoff sim
+signoff/sunchill.toml model --corner CORNER` printed it on 2026-12-24. In
+every run the whole loop and the core runs simulated the extracted ptat_core,
+and the loop runs the schematics of the other three cells. Frequencies are
+in kHz, and the model's are from the Icarus run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, -40 C
+     - tt, +40 C
+     - ss_cold, -40 C
+     - ss_cold, +40 C
+     - ff_hot, -40 C
+     - ff_hot, +40 C
+   * - Model (Icarus)
+     - 18.342
+     - 23.327
+     - 14.834
+     - 18.876
+     - 23.513
+     - 29.887
+   * - Whole loop (extracted core)
+     - 18.346
+     - 23.308
+     - 14.846
+     - 18.870
+     - 23.503
+     - 29.845
+   * - Model error
+     - -0.025%
+     - +0.084%
+     - -0.081%
+     - +0.035%
+     - +0.043%
+     - +0.144%
+
+The row model_agreement (specification limit 1%) reads 0.084% at tt, 0.081%
+at ss_cold and 0.144% at ff_hot. The fitted parameters of the same runs are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I0_REF
+     - 10.018 nA
+     - 9.0685 nA
+     - 11.400 nA
+   * - A1
+     - 6.579e-4 /K
+     - 6.559e-4 /K
+     - 6.596e-4 /K
+   * - A2
+     - 4.33e-9 /K²
+     - 7.05e-8 /K²
+     - -7.35e-8 /K²
+   * - C0
+     - 1.0640 pF
+     - 1.1935 pF
+     - 0.9424 pF
+   * - of which core output
+     - 36.2 fF
+     - 39.0 fF
+     - 34.2 fF
+   * - EPS_REF
+     - -0.11206
+     - -0.09507
+     - -0.12768
+   * - EPS_SLOPE
+     - -4.198e-4 /K
+     - -3.665e-4 /K
+     - -4.693e-4 /K
+   * - TAU_FIXED
+     - 6.626 us
+     - 7.170 us
+     - 5.771 us
+   * - CPU time of the bench
+     - 71 s
+     - 68 s
+     - 67 s
+
+The planted slip bias_leg_on_r0 wires the source of M21, the VBP leg's copy
+of M2, to VR0 in the schematic and the layout script alike. The patched
+layout matches the patched schematic in LVS (`signoff run
+signoff/ptat_core.toml --only lvs` on a patched copy). ICHG falls to 6.594 nA
+at tt, which the fit follows, but the slow bias of the comparator and
+one-shot is seen by the whole loop only, and model_agreement reads 2.03% at
+tt, 1.85% at ss_cold and 2.22% at ff_hot, so the fault is caught at every
+corner.
+
+5.3 Sweep of the model
+----------------------
+
+`make model-sweep` fits the model at each corner as the bench does, but on
+the schematic netlists of build/xschem and a kit header of the same form as
+signoff's, since it runs outside signoff. It then counts one WINDOW = 15
+conversion of the RTL counter in Icarus at every degree from -55 C to +40 C
+and trims the counts at -20 C and +30 C with the product's calibration code
+and the kit's K_TC. The table goes to build/model_sweep/model_sweep.csv and a
+summary to build/model_sweep/summary.txt. The schematic core's output node
+holds about 26 fF against 36 fF extracted at tt, which moves the period by
+about 1% and is removed by the trim. The worst errors of the run on
+2026-12-24 are given below. Every figure is from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Nonlinear, -40 to +40 C
+     - Nonlinear, -55 to +40 C
+     - Linear, -40 to +40 C
+     - Linear, -55 to +40 C
+   * - tt
+     - 0.098 C at +5 C
+     - 0.098 C at +5 C
+     - 0.935 C at -40 C
+     - 1.940 C at -55 C
+   * - ss_cold
+     - 0.105 C at +20 C
+     - 0.110 C at -55 C
+     - 0.937 C at -39 C
+     - 2.025 C at -55 C
+   * - ff_hot
+     - 0.086 C at +5 C
+     - 0.099 C at -55 C
+     - 0.850 C at -40 C
+     - 1.800 C at -55 C
+
+No corner failed. The run took 157 s of CPU time for 18 ngspice runs and
+three Icarus runs of 96 conversions each, and 2 min 39 s of wall time. The
+RTL count differs from the floor of f/4 over the 1 s window by one count in
+157 of the 288 conversions, since the window opens and closes at any phase
+of the divided clock. The model's nonlinear error stays near 0.1 C, below the
+0.24 C that the calibration bench reads on the whole loop at tt. The model's
+I0(T) holds only the curvature that its three fit points give it, so the
+sweep does not stand in for the calibration rows.
+
+5.4 Failures met
+----------------
+
+The failures below were met while the model bench and the sweep were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first model ran 3.35% (-40 C) and 3.46% (+40 C) fast against the
+       whole loop at tt.
+     - The whole loop charges the core's ICHG node together with C0. It is
+       the drain of the W = 64 um output cascode and its wire, 36 fF on the
+       extracted core, and the loop bench does not hold it.
+     - The core run sweeps ICHG at the ramp's slope and reads that
+       capacitance, and C0 of the model is the sum. The error fell to 0.084%.
+   * - Two consecutive loop periods differed by 4e-4.
+     - The loop bench's own tolerances (default reltol and gmin).
+     - The loop runs use the whole loop's options (reltol 1e-5, abstol
+       1e-15, gmin 1e-15) and must agree within 1e-4.
+   * - A loop run failed its span check.
+     - The stop time was printed to the deck with seven digits and checked
+       at full precision.
+     - The span is rounded once and used for both.
+   * - The first sweep never finished a conversion, and COUNT stayed unknown.
+     - RST_N started low, so the asynchronous resets saw no edge, and it rose
+       before the first OSC edge, so the oscillator domain never reset.
+     - The testbench drives RST_N low after time zero and holds it for
+       0.5 ms. Every conversion is bounded by 2^WINDOW + 64 reference cycles.
+   * - Every conversion then read the first one's count.
+     - DONE of the previous conversion was still high when the testbench
+       waited for it.
+     - The testbench waits for DONE to fall before it waits for it to rise.

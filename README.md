@@ -49,7 +49,7 @@ The views of the IP and where they live are listed below.
 | Netlist | sunchill_osc, the analog loop | spice/sunchill_osc.spice | hand-written SPICE |
 | Layout | ptat_core | layout/ptat_core.tcl, run by `make layout` to build/layout/ptat_core.gds | Magic script, DRC and LVS clean |
 | Layout plot | ptat_core | doc/ptat_core_layout.png, from layout/plot_layout.py (`make plot`) | generated |
-| Model | whole sensor | model/ | not built yet (pending) |
+| Model | whole sensor | model/sunchill_model.sv, fitted by sunchill/model_fit.py | real-number SystemVerilog, fitted at each corner by the model bench |
 | RTL | sunchill_ctrl | rtl/ | not built yet (pending) |
 | Benches | every block | benches/*.spice (decks), benches/*.py (command benches) | ngspice |
 | Product code | calibration, K_TC derivation, period and step measurement | sunchill/*.py, tests/ | Python with pytest |
@@ -113,7 +113,7 @@ only, and the core bench the extracted core only.
 | ramp_settle | ramp | ≤ 1% | 4e-4 % | 8e-4 % | 4e-7 % | extracted core |
 | power_tt | whole | ≤ 0.5 uW | 0.138 uW | | | extracted core, analog loop only |
 | power_stretch (stretch) | whole | ≤ 0.25 uW | 0.138 uW | | | extracted core, analog loop only |
-| model_agreement | model | ≤ 1% | not built | | | |
+| model_agreement | model | ≤ 1% | 0.084% | 0.081% | 0.144% | extracted core, from `signoff sim` on 2026-12-24, not yet from a CI run |
 | logic_bench, logic_reset | logic | 0 | not built | | | |
 | flow_setup, flow_hold, flow_route | flow | ≥ 0 ns, 0 | not built | | | |
 | core_supply (own) | core | ≤ 0.27 %/V | 0.097 %/V | 0.161 %/V | 0.095 %/V | extracted core |
@@ -259,3 +259,8 @@ in that run, no_pair_cascodes with core_supply at 13.9 to 19.2 %/V.
 |---|---|---|---|
 | Pair cascodes left out, in the schematic and the layout script alike | tests/faults/no_pair_cascodes.patch | netlist and layout | core_supply, on the extracted core |
 | Via 1 at the source of pair unit M1A left out | tests/faults/missing_via.patch | layout | LVS of ptat_core |
+| Source of the VBP leg's M21 on VR0, in the schematic and the layout script alike | tests/faults/bias_leg_on_r0.patch | netlist and layout | model_agreement, on the extracted core |
+
+bias_leg_on_r0 has not been through a CI run yet. `signoff sim` of the model
+bench on a patched copy read 2.03% at tt, 1.85% at ss_cold and 2.22% at
+ff_hot (Section 5.2 of doc/design_notes.rst).
