@@ -111,7 +111,7 @@ signoff: netlists layout
 	    signoff run $$config || exit 1; \
 	done
 
-demo: netlists $(PYTHON_READY)
+demo: netlists flow $(PYTHON_READY)
 	$(PYTHON) benches/demo.py
 
 # core, leakage, loop and whole benches at the crossings, outside CI

@@ -27,10 +27,11 @@ WINDOW_CODE   = 6
 REF_HZ        = 32768.0
 SUPPLY_RAMP_S = 100e-6
 RESET_S       = 200e-6
-START_S       = 1.0e-3
+START_S       = 0.5e-3
 START_WIDTH_S = 150e-6
 STOP_S        = 4.4e-3
-SAMPLE_S      = 100e-9
+DONE_LEVEL    = 0.9
+SAMPLE_S      = 500e-9
 POWER_CORNER  = "tt"
 
 PDK       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
@@ -38,10 +39,15 @@ CELLS_DIR = PDK / "libs.ref" / "sky130_fd_sc_hd"
 GATE_V    = ROOT / "build" / "flow" / "sunchill_ctrl.v"
 GATE_SP   = ROOT / "build" / "flow" / "sunchill_ctrl.spice"
 
-# Logic needs looser tolerances than the calibration's loop runs: the count
-# check resolves one count in about eleven, and the standard cells stop on
-# 'timestep too small' at the loop's own settings.
-OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
+# Logic needs looser tolerances than the calibration's loop runs, since the
+# count check resolves one count in about eleven and the standard cells stop
+# on 'timestep too small' at the loop's own settings. The standard cells run
+# looser still, because device evaluation of their 2,162 MOSFETs takes most of
+# the CPU time and every Newton iteration counts.
+OPTIONS = {
+    "cosim": "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6",
+    "cells": "method=gear reltol=1e-3 abstol=1e-11 vntol=1e-4 klu",
+}
 
 BITS = ["count%d" % bit for bit in range(15, -1, -1)]
 
@@ -68,10 +74,10 @@ DECK = """\
 .control
 set num_threads=1
 save v(osc) v(done) v(overflow) v(xdut.xosc.ramp) i(vsupply) v(vsource) {saves}
+stop when v(done) > {done_level}
 tran 50n {stop} 0 500n
 {finals}
 let supply_power = -i(vsupply)*v(vsource)
-linearize v(osc) v(done) v(xdut.xosc.ramp) supply_power
 wrdata {wave} v(osc) v(done) v(xdut.xosc.ramp) supply_power
 quit
 .endc
@@ -114,7 +120,8 @@ def convert(name, view, temp_c, vdd, vref, header, netlist, work):
     wave.unlink(missing_ok=True)
     deck = DECK.format(view=view, header=header, netlist=netlist, control=control, root=ROOT,
                        temp_c=temp_c, vdd=vdd, vref=vref, window=WINDOW_CODE, ramp=SUPPLY_RAMP_S,
-                       reset=RESET_S, start=START_S, width=START_WIDTH_S, options=OPTIONS,
+                       reset=RESET_S, start=START_S, width=START_WIDTH_S, options=OPTIONS[view],
+                       done_level=DONE_LEVEL * vdd,
                        saves=" ".join(f"v({net})" for net in BITS), stop=STOP_S,
                        finals=finals, wave=wave.name)
 
@@ -133,8 +140,7 @@ def convert(name, view, temp_c, vdd, vref, header, netlist, work):
         raise RunError(f"{folder}: no final level of {', '.join(missing)}")
 
     try:
-        time, traces = period.read_wrdata(wave, columns=4)
-        period.check_span(time, STOP_S, tolerance=2 * SAMPLE_S)
+        time, traces = period.read_wrdata(wave, columns=4, repeated_times=True)
         return measure(time, traces, finals, vdd, cpu_s)
     except ValueError as error:
         raise RunError(f"{folder}: {error}") from None
@@ -144,10 +150,13 @@ def measure(time, traces, finals, vdd, cpu_s):
     osc, done, ramp, power = traces.T
     figures = {"cpu_s": cpu_s}
 
+    # The run stops once DONE is high, so a run without DONE must have reached its end.
     done_s = conversion.first_rise(time, done, vdd / 2)
-    figures["done"] = 0 if done_s is None else conversion.logic_level(finals["done"], vdd)
     if done_s is None:
+        period.check_span(time, STOP_S, tolerance=2 * SAMPLE_S)
+        figures["done"] = 0
         return figures, None
+    figures["done"] = conversion.logic_level(finals["done"], vdd)
 
     count = conversion.read_count([finals[net] for net in BITS], vdd)
     osc_hz = conversion.oscillator_hz(time, osc, vdd, START_S, done_s)

@@ -118,11 +118,14 @@ def settle_error_pct(times, periods, after_s, last=4):
 # ngspice wrdata files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, columns, minimum_rows=2):
+def read_wrdata(path, columns, minimum_rows=2, repeated_times=False):
     """Time and values of a wrdata file of columns vectors.
 
     The file holds a time and a value column for every vector, and no header
     (wr_vecnames unset). Returns time and an array of shape (rows, columns).
+    With repeated_times, rows that repeat the time of the row before are
+    merged into the later one, as XSPICE event steps write them; time must
+    still never fall.
     """
     path = Path(path)
     try:
@@ -161,6 +164,10 @@ def read_wrdata(path, columns, minimum_rows=2):
     time = data[:, 0]
     if np.any(data[:, 0::2] != time[:, None]):
         raise ValueError(f"{path}: the vectors do not share one time column")
-    if np.any(np.diff(time) <= 0.0):
+    steps = np.diff(time)
+    if np.any(steps < 0.0) or (not repeated_times and np.any(steps == 0.0)):
         raise ValueError(f"{path}: time is not strictly increasing")
-    return time, data[:, 1::2]
+    keep = np.append(steps > 0.0, True)
+    if np.count_nonzero(keep) < minimum_rows:
+        raise ValueError(f"{path}: {np.count_nonzero(keep)} distinct times, at least {minimum_rows} needed")
+    return time[keep], data[keep][:, 1::2]

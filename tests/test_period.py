@@ -141,3 +141,24 @@ def test_waveform_short_of_the_span_raises(name, match):
 def test_bad_span_check_raises(time, span, match):
     with pytest.raises(ValueError, match=match):
         check_span(time, span)
+
+
+# ----------------------------------------------------------------------------
+# Repeated times of event steps
+# ----------------------------------------------------------------------------
+
+def test_repeated_times_refused_unless_asked():
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        read_wrdata(CASES / "wrdata_repeated.txt", columns=2)
+
+
+def test_repeated_times_keep_the_later_row():
+    time, values = read_wrdata(CASES / "wrdata_repeated.txt", columns=2, repeated_times=True)
+    assert time == pytest.approx(1e-6 * np.arange(4))
+    assert values[:, 0] == pytest.approx([0.0, 0.7, 0.9, 1.1])
+    assert values[:, 1] == pytest.approx([0.0, 0.0186, 0.0279, 0.0372])
+
+
+def test_falling_time_refused_with_repeated_times():
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        read_wrdata(CASES / "wrdata_backwards.txt", columns=2, repeated_times=True)
