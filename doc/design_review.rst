@@ -49,8 +49,10 @@ extracted ptat_core and the schematics of the other leaf cells.
        -40 C, because the loop delay follows 1/I0.
      - Period modelled as C0·VREF/(p·I0)·(1 + ε(T)) + τ_fixed, fitted from
        the loop bench.
-     - loop bench prints epsilon at each corner. The model and its row
-       model_agreement are not built yet and are listed pending.
+     - model bench at every corner: it fits I0(T) from the core and ε(T),
+       τ_fixed from the loop at the ramp slopes of -40, 27 and +40 C, and
+       compares the SystemVerilog model with the whole loop at -40 and +40 C
+       (row model_agreement, 1%).
    * - DR-4
      - moderate
      - With every pfet gate of the macro on VBP, 100 pA of start-up current
@@ -64,8 +66,10 @@ extracted ptat_core and the schematics of the other leaf cells.
      - The power rows name the whole circuit, but the control logic and the
        one-shot crowbar current were left out of the budget.
      - Logic line 20 nA, one-shot line 15 nA, total 125 nA.
-     - whole bench power_uw at tt, analog loop only. The run with the control
-       netlist is not built yet and is listed pending.
+     - whole bench at tt: the conversion with the control's standard cells
+       as transistors gives power_uw, and the d_cosim conversion gives
+       power_analog_uw for the loop alone; the flow's power report is printed
+       as a cross-check.
    * - DR-6
      - moderate
      - A full run costs 80 to 110 CPU-minutes, and stretch-only temperatures
@@ -84,7 +88,9 @@ extracted ptat_core and the schematics of the other leaf cells.
      - minor
      - Without a WINDOW input a conversion could never finish in ngspice.
      - WINDOW[3:0] on the control and the macro, 6 in benches.
-     - Not built yet (the control), listed pending.
+     - whole bench at every corner, WINDOW = 6: rows conversion_done and
+       conversion_count (COUNT within one count of the same run's frequency),
+       and the same at tt with standard cells as transistors.
    * - DR-9
      - minor
      - Swapped calibration pairs give the same trim, and bad counts read as
@@ -121,17 +127,20 @@ A second reading of the architecture and the specification gave the case below.
      - The function and power rows judge only the analog loop, so a control
        held in reset or a miswired OSC pin would still pass, and power would
        omit the conversion current.
-     - Not built yet. The whole bench must run a WINDOW = 6 conversion with
-       START asserted at every corner, fail unless DONE rises and COUNT equals
-       the measured frequency within one count, and average power over that
-       conversion. The case is listed pending until the control exists.
+     - The whole bench runs a WINDOW = 6 conversion of the macro with START
+       asserted at every corner, with the control's gate-level netlist
+       through d_cosim. It fails unless DONE rises and COUNT is within one
+       count of what the same run's frequency predicts (rows conversion_done
+       and conversion_count). At tt the same conversion runs with the
+       standard cells as transistors, and power_uw is averaged over it.
 
-3. Review of the first cut and of the drawn core
-================================================
+3. Review of the first cut and of the plan for the later parts
+==============================================================
 
 The first cut was reviewed by reading its netlists, benches and product code
-and by short runs outside CI. The architecture for the drawn core was then
-reviewed by reading. Each case below was fixed at its cause, and the last
+and by short runs outside CI. The plan for the drawn core, the model, the
+control and the whole conversion was then reviewed by reading, with one cost
+trial of a synthesised control in ngspice. Each case below was fixed at its cause, and the last
 column names the test or run that covers it.
 
 .. list-table::
@@ -220,3 +229,39 @@ column names the test or run that covers it.
      - The patch changes the schematic and the layout script alike, so LVS
        still matches and the extraction carries the slip.
      - fault no_pair_cascodes against core_supply, on the extracted core.
+   * - RV-3
+     - serious
+     - A conversion at WINDOW = 6 is 3.5 to 4 ms of simulated time, and the
+       control is about 2,300 MOSFETs, which stopped on 'timestep too small'
+       at the whole bench's tolerances.
+     - The conversion has its own deck (benches/conversion_fixture.spice,
+       written by benches/whole.py) with tolerances for logic, START once the
+       loop has settled and a stop at DONE. The gate-level netlist runs
+       through d_cosim at every corner, and the kit's standard cells as
+       transistors at tt for the power rows.
+     - whole bench at every corner (rows conversion_done, conversion_count)
+       and at tt with standard cells (cells_conversion_done,
+       cells_conversion_count, power_tt); make conversion-corners, recorded
+       in the design notes.
+   * - RV-4
+     - moderate
+     - A slip that the core and loop benches see as well is fitted away, so
+       it would move no row.
+     - The planted slip bias_leg_on_r0 returns the VBP bias leg's pair copy
+       to the top of R0 instead of ground, in the schematic and the layout
+       script alike. The core bench sees a smaller I0 and the fit follows
+       it, but the comparator and one-shot bias falls with it, which only
+       the whole loop sees.
+     - fault bias_leg_on_r0 against model_agreement (2.0%, 1.8% and 2.2% at
+       tt, ss_cold and ff_hot with signoff sim on a patched copy).
+   * - RV-5
+     - moderate
+     - A count enable that bypasses the window synchroniser only shifts both
+       window edges in zero-delay simulation, so a check within one count
+       never sees it.
+     - The logic bench's reference predicts COUNT, DONE and OVERFLOW exactly
+       from the observed OSC and CLK_REF edges, with the synchronisers'
+       latency, and checks the first and last divided edge at which COUNT
+       moves.
+     - fault count_enable against logic_bench (128 errors with the patch
+       applied to a copy, 0 without).

@@ -1,0 +1,406 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : SUNCHILL temperature-to-digital IP datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================================
+SUNCHILL temperature-to-digital converter, SKY130
+=====================================================
+
+1. Description
+==============
+
+SUNCHILL reads package temperature from -40 C to +40 C for a cold-chain
+logger tag. A subthreshold converter makes a current I0(T) that is nearly
+proportional to absolute temperature, and a relaxation oscillator turns it
+into a frequency of about 22.5 kHz at 27 C. The conversion control divides the
+oscillator by 4 and counts it during a window of 2^WINDOW cycles of a
+32.768 kHz reference clock, so WINDOW = 15 gives a 1 s conversion of about
+5,700 counts. Calibration code outside the macro turns the count into
+temperature with a nonlinear two-point trim at -20 C and +30 C.
+
+The oscillator period is
+
+    tau = C0·VREF/(p·I0(T))·(1 + ε(T)) + τ_fixed
+
+where C0 = 1 pF, VREF = 0.4 V and p = 1, and ε(T) and τ_fixed stand for the
+delays of the comparator, one-shot and reset. The loop delay runs on currents
+mirrored from I0, so most of it scales with the ramp and enters the trimmed
+slope.
+
+The blocks of the macro are shown below.
+
+::
+
+    VDD ──┬──────────────┬─────────────────┬──────────────┐
+      ptat_core       timing_cap        comparator       oneshot ──RST, RSTB──> timing_cap switch
+      ICHG ──p·I0──> C0 (RAMP) ──INP──>   ──OUT (CMP)──>  ──OSC──> sunchill_ctrl ──COUNT, DONE, OVERFLOW
+      VBP bias ───────────────────────────┴──────────────┘        CLK_REF, RST_N, START, WINDOW ──┘
+                                VREF ──INN─┘
+
+The converter ptat_core is a 2:1 nfet_01v8 pair over R0 (res_high_po, ten
+segments of 0.35 um by 210 um, 2.10 MOhm at 27 C) with nfet cascodes on both
+pair drains, a cascoded pfet mirror, a leaky start-up leg that a core mirror
+switches off, a cascoded output mirror and a bias leg (VBP) for the
+comparator and one-shot. The comparator has a PMOS input pair with an NMOS
+mirror load and a common-source second stage, and RAMP crossing VREF trips it
+through the NMOS. The one-shot holds the reset switch of C0 while the
+comparator output is low and stretches it by at most 50 ns. sunchill_ctrl is
+synthesised on sky130_fd_sc_hd.
+
+2. Pins
+=======
+
+The pins of the macro sunchill are listed below. Every digital pin swings
+between VSS and VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 54
+
+   * - Pin
+     - Direction
+     - Supply
+     - Function
+   * - VDD
+     - supply
+     - 1.5 to 1.95 V
+     - analog and logic supply, 1.8 V nominal
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - VREF
+     - input, analog
+     - VDD
+     - comparator reference, 0.4 V (Section 7)
+   * - CLK_REF
+     - input
+     - VDD
+     - 32.768 kHz reference clock
+   * - RST_N
+     - input
+     - VDD
+     - reset, asserted low at once, released on CLK_REF and on OSC
+   * - START
+     - input
+     - VDD
+     - a rising edge starts a conversion, also during one
+   * - WINDOW[3:0]
+     - input
+     - VDD
+     - window of 2^WINDOW CLK_REF cycles, 15 in use (1 s)
+   * - COUNT[15:0]
+     - output
+     - VDD
+     - divided oscillator edges in the window, saturating at 65,535
+   * - DONE
+     - output
+     - VDD
+     - high once COUNT is final, low from the next START
+   * - OVERFLOW
+     - output
+     - VDD
+     - high with DONE where COUNT saturated
+   * - OSC
+     - output
+     - VDD
+     - oscillator output, one reset pulse a period
+
+3. Conversion timing
+====================
+
+A conversion follows the steps below. START passes a two-flop synchroniser on
+CLK_REF, and its rising edge opens the window. The window crosses into the
+divided oscillator domain through two flops, the first divided edge in the
+window restarts the counter at one, and every later one counts. The
+counting state returns to the reference domain through two flops, and the
+window closes after 2^WINDOW rising CLK_REF edges once counting has been
+acknowledged. DONE rises two CLK_REF cycles after the counting state has
+fallen again, and COUNT is stable from then until the next START. Both
+window edges are delayed by the same synchroniser latency, so COUNT is the
+number of divided edges in a window of 2^WINDOW reference periods to within
+one count. A window is exact from WINDOW = 6, because the acknowledge takes
+up to three divided periods and three CLK_REF cycles, about 42 cycles at the
+10 kHz floor of the start-up row. A START during a conversion restarts it
+after the running window has been acknowledged.
+
+The timing of the whole conversion that the whole bench runs is given below
+at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply ramp, RST_N released, START
+     - 100 us, 0.2 ms, 0.5 ms
+     - 100 us, 0.2 ms, 0.5 ms
+     - 100 us, 0.2 ms, 0.5 ms
+   * - DONE after the start of the supply ramp, WINDOW = 6
+     - @DONE_TT@ ms
+     - @DONE_SS@ ms
+     - @DONE_FF@ ms
+   * - COUNT and the count the same run's frequency predicts
+     - @COUNT_TT@
+     - @COUNT_SS@
+     - @COUNT_FF@
+
+4. Electrical characteristics
+=============================
+
+@ELECTRICAL@
+
+5. Calibration
+==============
+
+5.1 Procedure
+-------------
+
+Each part is measured at two temperatures with fixed roles, T1 = -20 C first
+and T2 = +30 C. The counts D1 and D2 give the slope k and offset b of the
+count against the compressed temperature
+
+    D = k·T' + b,   T' = T/(1 + K_TC·(T - T0)),   T0 = 300 K,
+
+and a reading D is turned back into temperature with
+
+    T = T'·(1 - K_TC·T0)/(1 - K_TC·T'),   T' = (D - b)/k.
+
+The code (sunchill/calibration.py) rejects k ≤ 0, K_TC ≤ 0, a count outside
+D(-60 C) to D(+60 C), and a count read with OVERFLOW set or DONE low. The
+linear trim uses the same two points with K_TC = 0.
+
+5.2 K_TC derived from the kit
+-----------------------------
+
+K_TC is one constant for the kit, derived from its model cards by
+sunchill/derivation.py and never fitted to the counts that the calibration
+rows judge. The derivation solves the 2:1 pair from the BSIM4 currents of its
+nfet_01v8 bin and R0 from the res_high_po card, and takes the single value
+that minimises the worst predicted residual over -40 C to +40 C. The card
+terms and the simulated core are compared below (`make core-curvature`, tt,
+ptat_core alone with ICHG held at 0.2 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Term
+     - Kit cards
+     - Simulated core
+   * - res_high_po TC1, TC2 (tnom 30 C)
+     - 5.14e-4 /K, 1.22e-6 /K²
+     -
+   * - nfet_01v8 bin, kt2 and voff
+     - nshort_model.1, -0.0453 V, -0.105 V
+     -
+   * - K'T2 = -kt2/(T0·(1 + γ')), γ' = 0.270
+     - 1.19e-4 /K
+     -
+   * - First-order K_TC = TC1 + K'T2
+     - 6.33e-4 /K
+     -
+   * - V(R0) at 300 K
+     - 21.109 mV
+     - 21.016 mV
+   * - V(R0)/T at -55 C, relative to 300 K
+     - 1.02422
+     - 1.02292
+   * - Best single K_TC, -40 C to +40 C
+     - 6.090e-4 /K (shipped)
+     - 6.074e-4 /K
+   * - Worst residual of the -20/+30 C trim with it, -40 C to +40 C
+     - 0.083 C
+     - 0.081 C
+
+The first-order value of the reference design, TC1 + K'T2, is within 4% of
+the shipped one. Folding TC2 of the resistor into the constant gives
+9.49e-4 /K and 0.57 C of residual, because the moderate-inversion term of the
+pair bends V(R0)/T upwards at the cold end by about as much as TC2 bends 1/R0
+down.
+
+5.3 Linear and nonlinear trims
+------------------------------
+
+The trimmed error of the whole loop over -40 C to +40 C is given below for
+both trims at every corner, from the calibration bench of @RUN@ on the
+extracted core. Each corner is trimmed at its own -20 C and +30 C points with
+the one K_TC of the kit.
+
+@TRIMS@
+
+The same errors are plotted below against temperature, on the schematic core
+(left) and the extracted core (right). The dashed curves are the linear trim.
+
+.. image:: calibration_error.png
+
+The fitted model extends the comparison from -55 C to +40 C in 1 C steps,
+through the RTL counter at WINDOW = 15 (`make model-sweep`, @SWEEP_RUN@,
+model fitted on the schematic cells). Its worst errors are given below.
+
+@SWEEP@
+
+6. From the 1.1 V 130 nm design to SKY130
+=========================================
+
+The circuit follows the PTAT-current sensor of "A 0.0014 mm² 150 nW CMOS
+Temperature Sensor with Nonlinearity Characterization and Calibration for the
+-60 to +40 °C Measurement Range" (Sensors, 2019), which was built for a 1.1 V
+supply in a 0.13 um process. The changes made in the move to SKY130 and their
+reasons are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Item
+     - 130 nm design
+     - SUNCHILL on SKY130, and why
+   * - Supply and headroom
+     - 1.1 V from an LDO
+     - 1.5 V to 1.95 V. At ss, -40 C the nfet_01v8 Vgs is about 0.6 V and the
+       pfet_01v8 Vsg 0.85 V to 0.93 V in weak inversion, so the core's worst
+       branch needs about 1.25 V, and no branch stacks two diode-connected
+       devices. The comparator tail stays uncascoded for the same reason.
+   * - Pair drains
+     - uncascoded
+     - nfet_01v8 cascodes on both pair drains. Over the wider supply range an
+       uncascoded drain follows VDD, and DIBL at L = 4 um would read about
+       70 C/V against the 4 C/V row. With the cascodes the core moves
+       0.10 %/V at tt.
+   * - R0
+     - poly resistor, small
+     - res_high_po, 0.35 um wide, 6,000 squares in ten segments (2.10 MOhm) for
+       I0 = 10 nA at V(R0) = 21 mV. res_xhigh_po would be shorter, but ngspice
+       drops its temperature coefficient.
+   * - K_TC
+     - 7.10e-5 /K, 70% from the threshold term and 30% from the resistor
+     - 6.09e-4 /K, about nine times larger. TC1 of res_high_po (5.14e-4 /K)
+       now sets most of it, and the pair's moderate-inversion term sets its
+       curvature (Section 5.2).
+   * - Loop delays
+     - reduced by design
+     - Every delay that charges a node to a fraction of VDD is removed from
+       the loop: the trip edge is the comparator's NMOS falling, the one-shot
+       input is starved and bias-referenced, the stretch is at most 50 ns and
+       the reset switch has a half-size dummy.
+   * - Switch leakage
+     - approaches I0 at high temperature
+     - RAMP leakage at most @LEAK_FF@ ppm of I0 at ff, +40 C.
+   * - Power
+     - 0.15 uW at 1.1 V, bias shared with the SoC
+     - @POWER_TT@ uW at 1.8 V with the control (Section 9). The higher supply
+       costs power directly, and the cascode and bias legs add about 20 nA.
+
+7. Reference voltage
+====================
+
+The benches feed VREF from an ideal 0.4 V source through 100 kOhm and 1 pF,
+which stands for an on-chip trimmed reference that is later work. The period
+is proportional to VREF, so at the loop's slope of 0.267 %/C at 27 C one
+millivolt moves the reading by 0.94 C. The trim removes a constant error of
+the reference and a drift linear in temperature, but not its curvature, its
+supply dependence or its noise. The requirements below keep each within a
+share of the error budget, from the slope s of `make noise` (@NOISE_RUN@,
+schematic cells, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Requirement
+     - Limit
+     - Derivation
+   * - Reading shift per millivolt of VREF
+     - 0.936 C/mV
+     - 1 mV/(VREF·s)
+   * - Curvature over -40 C to +40 C left after a straight line through -20 C and +30 C, for 0.25 C
+     - 0.27 mV peak
+     - 0.25 C·VREF·s
+   * - Supply dependence, a quarter of the 4 C/V row
+     - 1.07 mV/V (-59 dB)
+     - 1 C/V·VREF·s
+   * - Noise in a 1 s window, for 0.05 C rms
+     - 53 uV rms
+     - 0.05 C·VREF·s
+
+8. Resolution and noise
+=======================
+
+The resolution at WINDOW = 15 and the estimated noise are given below from
+`make noise` (@NOISE_RUN@) on the schematic cells. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the noise figures
+are estimates. They are built from .noise of the core's output current (ICHG
+held at 0.2 V) and of the comparator's input at its trip point, the kT/C noise
+of C0, and the ramp slope I0/C0. Flicker noise is integrated from 1 Hz, the
+inverse of the window, and within the window it leaves a floor that a longer
+window does not lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Count at WINDOW = 15
+     - 5,698
+     - 3,750
+     - 7,559
+   * - Slope of frequency with temperature
+     - 0.267 %/C
+     - 0.351 %/C
+     - 0.256 %/C
+   * - Counts per degree, LSB
+     - 15.2, 0.066 C
+     - 13.2, 0.076 C
+     - 19.3, 0.052 C
+   * - Period jitter of one period, estimate
+     - 68 ns rms (0.58 C)
+     - 104 ns rms (0.45 C)
+     - 57 ns rms (0.67 C)
+   * - Reading noise at WINDOW = 15, estimate
+     - 0.066 C rms (1.0 count)
+     - 0.055 C rms
+     - 0.066 C rms
+   * - Quantisation, LSB/√12
+     - 0.019 C rms
+     - 0.022 C rms
+     - 0.015 C rms
+
+I0 carries most of the period jitter (64 ns of the 68 ns at tt), and R0 makes
+16% of I0's noise power up to 25 kHz. The reading noise of a 1 s window is
+about one LSB.
+
+9. Power
+========
+
+@POWER@
+
+10. Layout
+==========
+
+The converter core is drawn by layout/ptat_core.tcl in Magic and shown below
+(`make plot`). It measures 229 um by 76.5 um (17,515 um²) and is DRC clean in
+KLayout and Magic with an LVS match (signoff/ptat_core.toml). The pair is a
+common-centroid row D M1A M2 M1B D, the mirror units are interdigitated with
+dummies, R0 is twelve strips with a dummy at each end, and a substrate guard
+ring surrounds the pair, R0 and the nfets. The control is placed and routed by
+the kit's stock OpenROAD flow on sky130hd (`make flow`) into @CTRL_CELLS@
+cells. The timing capacitor, comparator and one-shot are not drawn.
+
+.. image:: ptat_core_layout.png
+
+11. Mismatch
+============
+
+@MISMATCH@
+
+12. Limitations and unmet rows
+==============================
+
+@LIMITS@

@@ -47,28 +47,41 @@ The views of the IP and where they live are listed below.
 |---|---|---|---|
 | Schematic | ptat_core, timing_cap, comparator, oneshot | xschem/*.sch, netlisted to build/xschem/ by `make` | hand-drawn xschem |
 | Netlist | sunchill_osc, the analog loop | spice/sunchill_osc.spice | hand-written SPICE |
+| Netlist | sunchill, the macro | spice/sunchill.spice | hand-written SPICE |
 | Layout | ptat_core | layout/ptat_core.tcl, run by `make layout` to build/layout/ptat_core.gds | Magic script, DRC and LVS clean |
 | Layout plot | ptat_core | doc/ptat_core_layout.png, from layout/plot_layout.py (`make plot`) | generated |
+| RTL | sunchill_ctrl | rtl/sunchill_ctrl.sv | synthesisable SystemVerilog |
+| Gate-level netlist | sunchill_ctrl | build/flow/sunchill_ctrl.v and .spice, from flow/run_flow.py and flow/netlist_spice.py (`make flow`) | stock OpenROAD flow on sky130hd, generated |
+| d_cosim view | sunchill_ctrl | spice/sunchill_ctrl_cosim.spice, spice/sunchill_ctrl_cosim.v | hand-written |
 | Model | whole sensor | model/sunchill_model.sv, fitted by sunchill/model_fit.py | real-number SystemVerilog, fitted at each corner by the model bench |
-| RTL | sunchill_ctrl | rtl/ | not built yet (pending) |
+| Logic benches | sunchill_ctrl in the model | tb/*.sv, run by benches/logic.py | self-checking Icarus bench and reset test |
 | Benches | every block | benches/*.spice (decks), benches/*.py (command benches) | ngspice |
-| Product code | calibration, K_TC derivation, period and step measurement | sunchill/*.py, tests/ | Python with pytest |
-| Sign-off | whole loop, drawn core | signoff/sunchill.toml, signoff/ptat_core.toml | `signoff run` |
+| Product code | calibration, K_TC derivation, period, conversion and step measurement, model fit, noise estimate | sunchill/*.py, tests/ | Python with pytest |
+| Datasheet | the IP | doc/datasheet.rst | |
+| Sign-off | macro, drawn core | signoff/sunchill.toml, signoff/ptat_core.toml | `signoff run` |
 
 ## 3. Pins
 
-The pins of the analog loop sunchill_osc and of the drawn core are given
-below. The macro with the control (sunchill) is not built yet.
+The pins of the macro sunchill are given below. WINDOW[3:0] and COUNT[15:0]
+are written WINDOW3 to WINDOW0 and COUNT15 to COUNT0 in its SPICE netlist.
 
-| Block | Pin | Direction | Supply | Function |
-|---|---|---|---|---|
-| sunchill_osc | VDD | supply | 1.5 to 1.95 V | analog supply |
-| sunchill_osc | VSS | supply | 0 V | ground |
-| sunchill_osc | VREF | input, analog | VDD | comparator reference, 0.4 V from the bench |
-| sunchill_osc | OSC | output, digital | VDD | oscillator output, one pulse a period |
-| ptat_core | VDD, VSS | supply | | |
-| ptat_core | ICHG | output, analog | VDD | charging current p·I0 into C0 |
-| ptat_core | VBP | output, analog | VDD | PTAT bias gate voltage for the comparator and one-shot |
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| VDD | supply | 1.5 to 1.95 V | analog and logic supply, 1.8 V nominal |
+| VSS | supply | 0 V | ground |
+| VREF | input, analog | VDD | comparator reference, 0.4 V from the bench |
+| CLK_REF | input | VDD | 32.768 kHz reference clock |
+| RST_N | input | VDD | reset, asserted low at once, released on CLK_REF and on OSC |
+| START | input | VDD | a rising edge starts a conversion, also during one |
+| WINDOW[3:0] | input | VDD | window of 2^WINDOW CLK_REF cycles, 15 in use (1 s), 6 in the benches |
+| COUNT[15:0] | output | VDD | divided oscillator edges in the window, saturating at 65,535 |
+| DONE | output | VDD | high once COUNT is final, low from the next START |
+| OVERFLOW | output | VDD | high with DONE where COUNT saturated |
+| OSC | output | VDD | oscillator output, one reset pulse a period |
+
+The leaf cells connect inside the macro as the block diagram shows.
+ptat_core has the pins VDD, VSS, ICHG (the charging current p·I0 into C0) and
+VBP (the bias gate voltage for the comparator and one-shot).
 
 ## 4. Key parameters
 
