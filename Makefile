@@ -19,7 +19,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic model-sweep conversion-corners clean
+.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic model-sweep conversion-corners power-branches clean
 
 all: netlists layout flow
 
@@ -144,6 +144,10 @@ logic:
 # fitted model from -55 C to +40 C at every corner, in build/model_sweep
 model-sweep: netlists $(PYTHON_READY)
 	$(PYTHON) benches/model_sweep.py
+
+# supply current of the analog loop by block and core branch at tt, in build/power_branches
+power-branches: netlists $(PYTHON_READY)
+	$(PYTHON) benches/power_branches.py
 
 clean:
 	rm -rf $(BUILD)
