@@ -43,10 +43,12 @@ GATE_SP   = ROOT / "build" / "flow" / "sunchill_ctrl.spice"
 # count check resolves one count in about eleven and the standard cells stop
 # on 'timestep too small' at the loop's own settings. The standard cells run
 # looser still, because device evaluation of their 2,162 MOSFETs takes most of
-# the CPU time and every Newton iteration counts.
+# the CPU time. They must run with trapezoidal integration: under gear a
+# toggling dfrtp_1 of the kit switched on both clock edges, so the window and
+# DONE came out wrong.
 OPTIONS = {
     "cosim": "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6",
-    "cells": "method=gear reltol=1e-3 abstol=1e-11 vntol=1e-4 klu",
+    "cells": "method=trap reltol=1e-3 abstol=1e-11 vntol=1e-4 klu",
 }
 
 BITS = ["count%d" % bit for bit in range(15, -1, -1)]

@@ -863,3 +863,44 @@ The failures below were met while the model bench and the sweep were built.
      - DONE of the previous conversion was still high when the testbench
        waited for it.
      - The testbench waits for DONE to fall before it waits for it to rise.
+
+6. Failures met in the whole conversion
+=======================================
+
+The whole bench converts once with the macro at WINDOW = 6 (benches/whole.py
+with benches/conversion_fixture.spice). The failures below were met while it
+was built, at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - d_cosim stopped on "NULL handle passed to vpi_scan".
+     - Icarus elaborated every module of the kit's cell library as a root.
+     - The Verilog is compiled with the wrapper named as its one root
+       (iverilog -s sunchill_ctrl_cosim).
+   * - DONE never rose in the first d_cosim deck.
+     - d_cosim maps the first node of each list to the most significant bit
+       of the vector, so CLK_REF drove OSC.
+     - The wrapper's vectors hold CLK_REF and OVERFLOW in their top bits, as
+       the node lists run.
+   * - The waveform was refused as "time is not strictly increasing".
+     - XSPICE event steps write rows that repeat the time of the row before.
+     - The reader merges such rows into the later one when asked, and refuses
+       a time that falls.
+   * - DONE seemed to rise at the end of the run.
+     - linearize after a run stopped at DONE fills the grid up to the
+       requested stop time.
+     - The waveform is written as computed, without linearize.
+   * - With the standard cells as transistors DONE rose 3.7 CLK_REF cycles
+       after START with COUNT at zero, and flops of the reference domain
+       changed state between clock edges.
+     - Under gear integration a lone dfrtp_1 of the kit, toggling on a
+       32.768 kHz clock, switched on both clock edges (24 transitions for 12
+       rising edges, at reltol 1e-3 and at 1e-4). Under trapezoidal
+       integration it switched 12 times.
+     - The standard-cell conversion runs with method=trap. The d_cosim
+       conversion keeps gear, which the loop needs at the reset edges.

@@ -231,13 +231,33 @@ extraction and its own row core_supply_drawn), and signoff/sunchill.toml
 simulates that extraction in every bench. Its command benches call
 `python3`, which needs numpy, and `.ci/run` installs it.
 
-The whole bench measures the analog loop only (sunchill_osc), because the
-conversion control is not built yet. Its power figure therefore leaves out the
-control logic, which is budgeted at up to 20 nA during a conversion. Once the
-control exists, the whole bench must run a WINDOW = 6 conversion with START
-asserted at every corner, fail unless DONE rises and COUNT equals the
-measured frequency within one count, and average its power over that
-conversion.
+The whole bench (benches/whole.py) converts once with the macro at WINDOW =
+6. The supply ramps up in 100 us, RST_N is released at 0.2 ms and START is
+asserted at 0.5 ms, once the loop has settled, and the run stops when DONE
+rises. CLK_REF, RST_N, START and WINDOW come from 1 kOhm drivers with 10 ns
+edges, and every output is loaded with 5 fF. At every corner the control is
+its routed gate-level netlist in Icarus through d_cosim. The bench fails
+unless DONE rises and COUNT is within one count of the count that the same
+run's OSC frequency predicts over 64 reference periods, and it prints that
+frequency for the function rows. At tt the same conversion runs again with
+the control's standard cells as transistors, and power_uw is averaged over
+it from START to DONE, so the power rows include the logic. The d_cosim run's
+power_analog_uw covers the analog loop alone. The conversion runs with
+tolerances for logic (reltol 1e-4 with d_cosim, 1e-3 with the standard
+cells), and its count check resolves one count in about eleven.
+
+The logic bench (benches/logic.py) runs the self-checking Icarus bench of
+tb/ around the real-number model, whose reference predicts COUNT, DONE and
+OVERFLOW exactly from the OSC and CLK_REF edges with the synchronisers'
+latency, and the reset test, which drives X on every input before reset and
+counts unknown outputs after it. The flow bench (flow/run_flow.py) runs the
+kit's stock OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.44 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, and times each
+corner in its own session. The model bench (benches/model.py) fits the
+model's I0(T) from the core at -40, 27 and +40 C and its loop delay from the
+comparator, one-shot and timing capacitor fed the fitted current, runs the
+model in Icarus, and compares its frequency with the whole loop at -40 C and
++40 C.
 
 The core bench holds ptat_core alone. It loads VBP with copies of the five
 devices that the comparator and one-shot hang on it, at their ramp-state
