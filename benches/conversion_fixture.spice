@@ -4,8 +4,10 @@
 * The including deck sets vdd, vref, window_code and the timing parameters
 * below, and includes the macro with one view of sunchill_ctrl.
 
-.param ref_period  = {1/32768}
+.param ref_hz      = 32768
 .param edge        = 10n
+.param clock_gain  = {2.197/(edge*6.283185307*ref_hz)}
+.param edge_tau    = {edge/2.197}
 
 * supply ramp through the pad resistance
 vsupply vsource 0 pwl(0 0 {supply_ramp} {vdd})
@@ -16,13 +18,17 @@ vref vref_source 0 {vref}
 rref vref_source vref 100k
 cref vref 0 1p
 
-* reference clock, reset and start from a 1 kOhm driver each
-vclk    clk_source   0  pulse(0 {vdd} {ref_period/2} {edge} {edge} {ref_period/2-edge} {ref_period})
+* Reference clock, reset and start from a 1 kOhm driver each. The edges are
+* tanh shapes of 10 ns (10% to 90%) with no corner in them, because a source
+* corner is a breakpoint, and under gear integration a dfrtp_1 of the kit's
+* cells shows a full-swing spike on Q at a breakpoint on its falling clock
+* edge, which clocks the next stage.
+bclk    clk_source   0  V = {vdd/2}*(1 - tanh({clock_gain}*cos(6.283185307*{ref_hz}*time)))
 rclk    clk_source   clk_ref  1k
-vrst    rst_source   0  pwl(0 0 {t_reset} 0 {t_reset+edge} {vdd})
+brst    rst_source   0  V = {vdd/2}*(1 + tanh((time - {t_reset})/{edge_tau}))
 rrst    rst_source   rst_n    1k
-vstart  start_source 0  pwl(0 0 {t_start} 0 {t_start+edge} {vdd} {t_start+start_width} {vdd}
-+                           {t_start+start_width+edge} 0)
+bstart  start_source 0  V = {vdd/2}*(tanh((time - {t_start})/{edge_tau})
++                           - tanh((time - {t_start} - {start_width})/{edge_tau}))
 rstart  start_source start    1k
 
 * window code tied through 1 kOhm

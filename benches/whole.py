@@ -33,6 +33,7 @@ STOP_S        = 4.4e-3
 DONE_LEVEL    = 0.9
 SAMPLE_S      = 500e-9
 POWER_CORNER  = "tt"
+LOGIC_FAILED  = float("inf")
 
 PDK       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 CELLS_DIR = PDK / "libs.ref" / "sky130_fd_sc_hd"
@@ -43,12 +44,12 @@ GATE_SP   = ROOT / "build" / "flow" / "sunchill_ctrl.spice"
 # count check resolves one count in about eleven and the standard cells stop
 # on 'timestep too small' at the loop's own settings. The standard cells run
 # looser still, because device evaluation of their 2,162 MOSFETs takes most of
-# the CPU time. They must run with trapezoidal integration: under gear a
-# toggling dfrtp_1 of the kit switched on both clock edges, so the window and
-# DONE came out wrong.
+# the CPU time. Trapezoidal integration rings on the cells' internal nodes
+# and flips their latches at OSC edges, so both views run under gear, with
+# sources free of breakpoints (benches/conversion_fixture.spice).
 OPTIONS = {
     "cosim": "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6",
-    "cells": "method=trap reltol=1e-3 abstol=1e-11 vntol=1e-4 klu",
+    "cells": "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu",
 }
 
 BITS = ["count%d" % bit for bit in range(15, -1, -1)]
@@ -159,22 +160,27 @@ def measure(time, traces, finals, vdd, cpu_s):
         figures["done"] = 0
         return figures, None
     figures["done"] = conversion.logic_level(finals["done"], vdd)
+    figures["done_ms"] = done_s * 1e3
+    figures["count"] = conversion.read_count([finals[net] for net in BITS], vdd)
+    figures["overflow"] = conversion.logic_level(finals["overflow"], vdd)
 
-    count = conversion.read_count([finals[net] for net in BITS], vdd)
+    # DONE before the window can have closed is no conversion, and leaves no
+    # count to check
+    if done_s < START_S + conversion.window_s(WINDOW_CODE, REF_HZ):
+        figures["done"] = 0
+        figures["done_early"] = 1
+        return figures, done_s
+
     osc_hz = conversion.oscillator_hz(time, osc, vdd, START_S, done_s)
     expected = conversion.expected_count(osc_hz, WINDOW_CODE, REF_HZ)
     inside = (time >= START_S) & (time <= done_s)
-    power_w = conversion.average(time, power, START_S, done_s)
     figures.update({
-        "done_ms": done_s * 1e3,
-        "count": count,
         "count_expected": expected,
-        "count_error": conversion.count_error(count, expected),
-        "overflow": conversion.logic_level(finals["overflow"], vdd),
+        "count_error": conversion.count_error(figures["count"], expected),
         "freq_khz": osc_hz * 1e-3,
         "period_us": 1e6 / osc_hz,
         "ramp_peak_v": float(ramp[inside].max()),
-        "power_uw": power_w * 1e6,
+        "power_uw": conversion.average(time, power, START_S, done_s) * 1e6,
     })
     return figures, done_s
 
@@ -210,23 +216,26 @@ def main():
         except RunError as error:
             print(error, file=sys.stderr)
             return 1
-
-        # the analog-only power of the d_cosim run is printed under its own name
-        if view == "cosim":
-            figures["power_analog_uw"] = figures.pop("power_uw", None)
-            if figures["power_analog_uw"] is None:
-                del figures["power_analog_uw"]
-            report(figures)
-        else:
-            if not options.cells:
-                figures = {("cells_" + name if name != "power_uw" else name): value
-                           for name, value in figures.items()}
-            report(figures)
         if done_s is None:
             print(f"{view}: DONE never rose", file=sys.stderr)
             status = 1
-    return status
 
+        # The d_cosim run's power covers the analog loop alone, so it goes
+        # under its own name. The standard-cell run's power stands for the
+        # whole circuit only where its own conversion checks out.
+        power = figures.pop("power_uw", None)
+        if view == "cosim":
+            if power is not None:
+                figures["power_analog_uw"] = power
+        elif figures.get("count_error", LOGIC_FAILED) <= 1:
+            figures["power_uw"] = power
+        else:
+            print(f"{view}: the conversion failed its check, so no power_uw", file=sys.stderr)
+        if view == "cells" and not options.cells:
+            figures = {(name if name == "power_uw" else "cells_" + name): value
+                       for name, value in figures.items()}
+        report(figures)
+    return status
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -238,10 +238,37 @@ The same errors are plotted below against temperature, on the schematic core
 .. image:: calibration_error.png
 
 The fitted model extends the comparison from -55 C to +40 C in 1 C steps,
-through the RTL counter at WINDOW = 15 (`make model-sweep`, @SWEEP_RUN@,
+through the RTL counter at WINDOW = 15 (`make model-sweep`, run at commit e116f97,
 model fitted on the schematic cells). Its worst errors are given below.
 
-@SWEEP@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Nonlinear, -40 C to +40 C
+     - Nonlinear, -55 C to +40 C
+     - Linear, -40 C to +40 C
+     - Linear, -55 C to +40 C
+   * - tt
+     - 0.098 C
+     - 0.098 C
+     - 0.935 C
+     - 1.940 C
+   * - ss_cold
+     - 0.105 C
+     - 0.110 C
+     - 0.937 C
+     - 2.025 C
+   * - ff_hot
+     - 0.086 C
+     - 0.099 C
+     - 0.850 C
+     - 1.800 C
+
+No conversion of the sweep failed. The model leaves out mismatch and the
+loop's own curvature beyond its fitted form, so its errors are lower than
+those of the whole loop in the table above.
 
 6. From the 1.1 V 130 nm design to SKY130
 =========================================
@@ -304,7 +331,7 @@ is proportional to VREF, so at the loop's slope of 0.267 %/C at 27 C one
 millivolt moves the reading by 0.94 C. The trim removes a constant error of
 the reference and a drift linear in temperature, but not its curvature, its
 supply dependence or its noise. The requirements below keep each within a
-share of the error budget, from the slope s of `make noise` (@NOISE_RUN@,
+share of the error budget, from the slope s of `make noise` (run at commit e116f97,
 schematic cells, tt).
 
 .. list-table::
@@ -331,7 +358,7 @@ schematic cells, tt).
 =======================
 
 The resolution at WINDOW = 15 and the estimated noise are given below from
-`make noise` (@NOISE_RUN@) on the schematic cells. ngspice has no periodic
+`make noise` (run at commit e116f97) on the schematic cells. ngspice has no periodic
 noise analysis and its devices are silent in a transient, so the noise figures
 are estimates. They are built from .noise of the core's output current (ICHG
 held at 0.2 V) and of the comparator's input at its trip point, the kT/C noise
@@ -398,7 +425,42 @@ cells. The timing capacitor, comparator and one-shot are not drawn.
 11. Mismatch
 ============
 
-@MISMATCH@
+`make mismatch` ran 30 fixed-seed mismatch samples of the calibration bench
+at each corner with the extracted core, each sample trimmed at its own
+-20 C and +30 C points with the kit's K_TC. Its results are given below. No
+sample failed, and every sample oscillated and settled at every temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Samples
+     - Nonlinear, median
+     - Nonlinear, worst
+     - Linear, worst
+     - σ of the +30 C count
+   * - tt
+     - 30
+     - 0.270 C
+     - 0.556 C
+     - 1.289 C
+     - 3.7%
+   * - ss_cold
+     - 30
+     - 0.217 C
+     - 0.490 C
+     - 1.256 C
+     - 3.7%
+   * - ff_hot
+     - 30
+     - 0.276 C
+     - 0.618 C
+     - 1.248 C
+     - 3.7%
+
+The same 30-sample start-up run at ss_cold (startup_mismatch and
+startup_frequency) is part of sign-off, and its figures are in Section 4.
 
 12. Limitations and unmet rows
 ==============================

@@ -203,19 +203,23 @@ worst trimmed error over 30 samples was 0.556 C at tt, 0.490 C at ss_cold and
 ## 6. Set-up
 
 Two commands do all the set-up on a fresh machine with the SKY130 kit under
-$PDK_ROOT (default /opt/pdk), xschem, ngspice and Magic on the PATH, and
-python3 with its venv module.
+$PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, Icarus Verilog and
+OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow) on the PATH,
+and python3 with its venv module.
 
-    make demo     # whole-loop runs at -20 C, +10 C and +30 C at once, a trim, and the reading at +10 C
+    make demo     # a whole conversion of the macro at 27 C, and a trim at -20 C and +30 C read at +10 C
     make test     # the product tests (pytest)
 
 Both create build/venv on first use and install numpy and pytest into it from
 PyPI, so no pip step of your own is needed. `PYTHON=...` selects another
 interpreter that already has the packages. `make demo` netlists the leaf
-cells and runs the whole loop at the typical corner (1.8 V) outside sign-off,
-in build/demo, with the schematic core. It runs its three points as three
-ngspice processes and prints each as it finishes, then the trim and the
-reading at +10 C with its error.
+cells, runs the control through the stock flow (`make flow`, about 1.5
+minutes), and then runs, at the typical corner (1.8 V) outside sign-off in
+build/demo, one WINDOW = 6 conversion of the macro with the gate-level
+control through d_cosim and three whole-loop points with the schematic core.
+It prints COUNT against the count that the conversion's own frequency
+predicts, each loop point as it finishes, then the trim and the reading at
++10 C with its error.
 
 ## 7. Sign-off
 
@@ -293,6 +297,7 @@ in that run, no_pair_cascodes with core_supply at 13.9 to 19.2 %/V.
 | Pair cascodes left out, in the schematic and the layout script alike | tests/faults/no_pair_cascodes.patch | netlist and layout | core_supply, on the extracted core |
 | Via 1 at the source of pair unit M1A left out | tests/faults/missing_via.patch | layout | LVS of ptat_core |
 | Source of the VBP leg's M21 on VR0, in the schematic and the layout script alike | tests/faults/bias_leg_on_r0.patch | netlist and layout | model_agreement, on the extracted core |
+| Count enable of sunchill_ctrl taken from window_open, not from its synchroniser | tests/faults/count_enable.patch | none (the logic bench compiles the RTL) | logic_bench |
 
 bias_leg_on_r0 has not been through a CI run yet. `signoff sim` of the model
 bench on a patched copy read 2.03% at tt, 1.85% at ss_cold and 2.22% at
