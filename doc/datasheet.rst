@@ -319,8 +319,9 @@ reasons are listed below.
      - RAMP leakage at most @LEAK_FF@ ppm of I0 at ff, +40 C.
    * - Power
      - 0.15 uW at 1.1 V, bias shared with the SoC
-     - @POWER_TT@ uW at 1.8 V with the control (Section 9). The higher supply
-       costs power directly, and the cascode and bias legs add about 20 nA.
+     - 0.138 uW for the analog loop at 1.8 V, about 0.18 uW with the control
+       by estimate (Section 9). The higher supply costs power directly, and
+       the cascode and bias legs add about 20 nA.
 
 7. Reference voltage
 ====================
@@ -406,7 +407,62 @@ about one LSB.
 9. Power
 ========
 
-@POWER@
+The supply current of the analog loop by branch is given below at tt (1.8 V,
+27 C), from `make power-branches` (run at commit e116f97) on the schematic
+cells, averaged over eight oscillator periods of a settled loop, beside the
+budget lines of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 36
+
+   * - Branch
+     - Current
+     - Share
+     - Budget line
+   * - Core, two branches
+     - 20.04 nA
+     - 26.2%
+     - 20 nA
+   * - Cascode bias legs
+     - 9.75 nA
+     - 12.7%
+     - 10 nA
+   * - VBP bias leg (comparator and one-shot)
+     - 10.02 nA
+     - 13.1%
+     - 10 nA
+   * - Start-up leg
+     - 3.94 nA
+     - 5.1%
+     - 0.01 nA
+   * - Output mirror (ICHG)
+     - 10.02 nA
+     - 13.1%
+     - 10 nA
+   * - Comparator, both stages
+     - 20.65 nA
+     - 27.0%
+     - 40 nA
+   * - One-shot
+     - 2.07 nA
+     - 2.7%
+     - 15 nA
+   * - Analog loop
+     - 76.48 nA (0.138 uW)
+     - 100%
+     - 105 nA
+
+The start-up leg exceeds its line because the line was written for the
+injector alone, which carries 0.09 pA once the core runs. The leg's mirror
+pull-up (M27) carries 3.9 nA for as long as the core runs, which keeps the
+start reliable at every temperature (Section 1.3 of the design notes).
+
+The control logic is budgeted at 20 nA during a conversion. OpenROAD's power
+report of the routed control at the typical Liberty gives at most 43 nW
+(24 nA), with every window stage at the rate of the first, which overstates a
+conversion. A simulated figure of the logic with the kit's standard cells as
+transistors is not available (Section 12).
 
 10. Layout
 ==========
@@ -417,7 +473,7 @@ KLayout and Magic with an LVS match (signoff/ptat_core.toml). The pair is a
 common-centroid row D M1A M2 M1B D, the mirror units are interdigitated with
 dummies, R0 is twelve strips with a dummy at each end, and a substrate guard
 ring surrounds the pair, R0 and the nfets. The control is placed and routed by
-the kit's stock OpenROAD flow on sky130hd (`make flow`) into @CTRL_CELLS@
+the kit's stock OpenROAD flow on sky130hd (`make flow`) into 147 cells (51 flip-flops, 2,162 MOSFETs in its SPICE form)
 cells. The timing capacitor, comparator and one-shot are not drawn.
 
 .. image:: ptat_core_layout.png
@@ -465,4 +521,42 @@ startup_frequency) is part of sign-off, and its figures are in Section 4.
 12. Limitations and unmet rows
 ==============================
 
-@LIMITS@
+The rows below are not met, and each stands in the project's pending list
+with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Row
+     - State
+   * - power_tt, power_stretch
+     - Not measured. power_uw is taken only from the conversion with the
+       control's standard cells as transistors, and only when that
+       conversion's own count checks out, which it never has. The analog
+       loop draws 0.138 uW in the d_cosim conversion at tt, and the flow's
+       power report puts the logic at no more than 0.043 uW, so the whole
+       circuit is estimated at about 0.18 uW, below both limits, but this is
+       an estimate and not a simulation.
+   * - cells_conversion_done, cells_conversion_count
+     - Not met. In ngspice the kit's flops of the OSC domain switch between
+       clock edges within a time step of each OSC edge, under gear and
+       trapezoidal integration and at every tolerance tried (seven recorded
+       attempts, Section 6.1 of the design notes). The same flops with
+       nfet_01v8 in place of the kit's special_nfet_01v8 behave. The
+       gate-level conversion through d_cosim is valid at every corner.
+
+The limitations below apply to the figures of this datasheet.
+
+- VREF is an ideal bench source behind 100 kOhm (Section 7). Every figure
+  assumes a reference that meets Section 7.
+- Only the converter core is drawn. The timing capacitor, comparator and
+  one-shot are simulated from their schematics, and the control from its
+  routed netlist without extracted wires.
+- The noise and jitter figures are estimates from .noise, because ngspice has
+  no periodic noise analysis.
+- The window is exact from WINDOW = 6 (Section 3).
+- The model is judged at -40 C and +40 C only, and the model sweep is
+  fitted on the schematic cells.
+- The start-up leg draws 3.9 nA after start, above its budget line of
+  0.01 nA (Section 9).

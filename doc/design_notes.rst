@@ -904,3 +904,86 @@ was built, at tt and ss_cold.
        integration it switched 12 times.
      - The standard-cell conversion runs with method=trap. The d_cosim
        conversion keeps gear, which the loop needs at the reset edges.
+
+6.1 Standard-cell conversion
+----------------------------
+
+The conversion with the control's standard cells as transistors never gave a
+valid count, at tt or in `make conversion-corners`. The attempts below were
+each run on the same deck at tt, and a deck on one or two flops alone was used
+to find the cause. The waveforms of the control's inner nets show its flops
+changing state between clock edges, mostly in the OSC domain, within a time
+step of an OSC edge (for example osc_reset_sync1 falling to 0.015 V for one
+step while RST_N, its D input and VDD all stay at 1.8 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Settings
+     - CPU time
+     - Result
+   * - gear, reltol 1e-3, abstol 1e-12, vntol 1e-6, sparse solver, PULSE and
+       PWL sources, 4.5 ms
+     - 1,739 s
+     - DONE rose 0.35 ms after START, COUNT 0.
+   * - gear, reltol 1e-3, abstol 1e-11, vntol 1e-4, KLU
+     - 0.66 ms in 210 s
+     - DONE 0.12 ms after START, COUNT 0. The reference reset synchroniser
+       fell with RST_N high.
+   * - as above with chgtol 1e-16 and 1e-17
+     - 0.66 ms in 423 s and 501 s
+     - Counting began 22 us after the window opened, and the state was
+       wrong before START.
+   * - trapezoidal, reltol 1e-3, abstol 1e-11, vntol 1e-4, KLU
+     - 3.1 ms in 215 s
+     - DONE 0.52 ms after START, COUNT 0. Flop outputs rang by ±60 mV from
+       step to step, and osc_reset_sync1 followed OSC.
+   * - trapezoidal with xmu 0.4, and reltol 1e-4 with and without xmu
+     - 1.1 ms in 385 s to 714 s
+     - Flops of both domains flipped.
+   * - gear, reltol 1e-3, sources without breakpoints (tanh edges of 10 ns)
+     - 1.1 ms in 369 s
+     - The reference domain counted correctly. The OSC domain still
+       flipped at OSC edges.
+   * - as above with the largest step held to 50 ns and to 20 ns
+     - 1.1 ms in 590 s and 1,222 s
+     - The same.
+
+On one dfrtp_1 toggling on a PULSE clock, gear switched Q on both clock
+edges (24 transitions for 12 rising edges) at reltol 1e-3 and 1e-4 and with a
+step of at most 10 ns, while a clock with tanh edges and no breakpoint gave
+12. The same flop with its special_nfet_01v8 devices replaced by nfet_01v8
+gave 12 under gear with the PULSE clock, so the kit's special_nfet_01v8 model
+is involved. A reset synchroniser and divide-by-4 clocked by 254 ns pulses
+with 200 ps edges gave the right count only for some settings, and a tighter
+reltol made it worse. No option set gave a valid conversion, so the
+standard-cell rows and the power rows that depend on them stay open.
+
+`make conversion-corners` ran the standard-cell conversion at tt, ss_cold and
+ff_hot at commit 8e0f1d6 (gear, reltol 1e-3, sources without breakpoints),
+three runs at once in 5 min 30 s of wall time. It failed at every corner, as
+the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - CPU time
+     - DONE
+     - COUNT
+   * - tt
+     - 326 s
+     - 0.92 ms, 0.42 ms after START
+     - 0
+   * - ss_cold
+     - 320 s
+     - 1.20 ms, 0.70 ms after START
+     - 0
+   * - ff_hot
+     - 177 s
+     - 0.31 ms, before START
+     - 0
+The d_cosim conversion, whose bridges see only the analog OSC, is valid at
+every corner.
