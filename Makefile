@@ -84,7 +84,8 @@ calibration-plot: $(PYTHON_READY)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_calibration.py doc/calibration_error.png \
 	    $(SCHEMATIC_RUN) "$(SCHEMATIC_TITLE)" $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
-	$(PYTHON) doc/plot_frequency.py doc/frequency.png $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
+	$(PYTHON) doc/plot_frequency.py doc/frequency.png \
+	    $(SCHEMATIC_RUN) "$(SCHEMATIC_TITLE)" $(EXTRACTED_RUN) "$(EXTRACTED_TITLE)"
 
 # ----------------------------------------------------------------------------
 # Conversion control through the stock OpenROAD flow

@@ -125,7 +125,8 @@ up to three divided periods and three CLK_REF cycles, about 42 cycles at the
 after the running window has been acknowledged.
 
 The timing of the whole conversion that the whole bench runs is given below
-at each corner.
+at each corner, from the CI run at commit ca23690 (extracted core, control
+through d_cosim).
 
 .. list-table::
    :header-rows: 1
@@ -140,18 +141,241 @@ at each corner.
      - 100 us, 0.2 ms, 0.5 ms
      - 100 us, 0.2 ms, 0.5 ms
    * - DONE after the start of the supply ramp, WINDOW = 6
-     - @DONE_TT@ ms
-     - @DONE_SS@ ms
-     - @DONE_FF@ ms
+     - 3.090 ms
+     - 3.212 ms
+     - 2.937 ms
    * - COUNT and the count the same run's frequency predicts
-     - @COUNT_TT@
-     - @COUNT_SS@
-     - @COUNT_FF@
+     - 11, 11.01
+     - 7, 7.25
+     - 14, 14.58
 
 4. Electrical characteristics
 =============================
 
-@ELECTRICAL@
+The rows of the specification are given below with their limits and figures
+at the three corners of sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.95 V, +40 C, resistors and
+capacitors low). Every figure comes from the CI job's run of `signoff run
+signoff/sunchill.toml` at commit ca23690. "Extracted core" means that ptat_core
+is its Magic extraction and the timing capacitor, comparator and one-shot
+their schematics. An empty cell is a corner that the row does not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - cal_error_tt: calibrated error, -40 C to +40 C, typical
+     - ≤ 1.5 C
+     - 0.241 C
+     -
+     -
+     - whole loop, extracted core
+   * - cal_error_corners: the same at every corner, one K_TC
+     - ≤ 2.5 C
+     - 0.241 C
+     - 0.084 C
+     - 0.208 C
+     - whole loop, extracted core
+   * - cal_error_55: -55 C to +40 C, typical (stretch)
+     - ≤ 1.0 C
+     - 0.575 C
+     -
+     -
+     - whole loop, extracted core
+   * - function_tt: oscillator frequency at 27 C, typical
+     - 12 to 50 kHz
+     - 22.55 kHz
+     -
+     -
+     - macro conversion, extracted core
+   * - function_corners: frequency at every corner
+     - 10 to 200 kHz
+     - 22.55 kHz
+     - 14.85 kHz
+     - 29.87 kHz
+     - macro conversion, extracted core
+   * - core_startup: core within 1% after a 1 ms ramp
+     - ≤ 1.5 ms
+     - 1.056 ms
+     - 1.084 ms
+     - 1.045 ms
+     - core, extracted
+   * - startup_mismatch: periods from 1.5 ms to 3 ms, 30 samples
+     - ≥ 10
+     -
+     - 19 to 24
+     -
+     - whole loop, extracted core
+   * - supply_sensitivity: 1.5 V to 1.95 V at 27 C
+     - ≤ 4 C/V
+     - 2.64 C/V
+     - 2.51 C/V
+     - 2.78 C/V
+     - whole loop, extracted core
+   * - ramp_settle: period error from 2 ms after a 1 ms ramp
+     - ≤ 1%
+     - 4e-4 %
+     - 8e-4 %
+     - 4e-7 %
+     - whole loop, extracted core
+   * - power_tt: whole circuit at 1.8 V, 27 C
+     - ≤ 0.5 uW
+     - not measured
+     -
+     -
+     - see Section 12
+   * - power_stretch: the same (stretch)
+     - ≤ 0.25 uW
+     - not measured
+     -
+     -
+     - see Section 12
+   * - model_agreement: model against the whole loop at -40 C and +40 C
+     - ≤ 1%
+     - 0.084%
+     - 0.081%
+     - 0.144%
+     - model against the whole loop, extracted core
+   * - logic_bench: errors of the self-checking bench
+     - 0
+     - 0
+     -
+     -
+     - RTL in the model, Icarus
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL, Icarus
+   * - flow_setup: worst setup slack, slow and fast, 5% derate
+     - ≥ 0 ns
+     - 898.2 ns
+     -
+     -
+     - routed control, OpenSTA
+   * - flow_hold: worst hold slack, slow and fast, 5% derate
+     - ≥ 0 ns
+     - 0.094 ns
+     -
+     -
+     - routed control, OpenSTA
+   * - flow_route: detailed router violations
+     - 0
+     - 0
+     -
+     -
+     - routed control
+
+The project's own rows follow, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - conversion_done: DONE rises, gate-level control
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - macro conversion, extracted core, d_cosim
+   * - conversion_count: COUNT against the run's frequency
+     - ≤ 1 count
+     - 0.01
+     - 0.25
+     - 0.58
+     - macro conversion, extracted core, d_cosim
+   * - cells_conversion_done, cells_conversion_count: the same, standard cells
+     - ≥ 1, ≤ 1 count
+     - not met
+     -
+     -
+     - see Section 12
+   * - core_supply: core current, 1.5 V to 1.95 V
+     - ≤ 0.27 %/V
+     - 0.097 %/V
+     - 0.161 %/V
+     - 0.095 %/V
+     - core, extracted
+   * - core_startup_leak: start-up leg once the core runs
+     - ≤ 10 pA
+     - 0.096 pA
+     - 0.0006 pA
+     - 0.41 pA
+     - core, extracted
+   * - core_step_overshoot: I0 after 10 us supply steps
+     - ≤ 10%
+     - 2e-5 %
+     - 6e-5 %
+     - 1e-5 %
+     - core, extracted
+   * - core_step_settle: I0 back within 0.1%
+     - ≤ 400 us
+     - 218 us
+     - 257 us
+     - 190 us
+     - core, extracted
+   * - loop_stretch: reset stretch
+     - ≤ 50 ns
+     - 32.3 ns
+     - 41.4 ns
+     - 31.0 ns
+     - loop, schematic
+   * - loop_supply_delay: loop delay change with supply
+     - ≤ 0.11 us/V
+     - -0.046 us/V
+     - -0.071 us/V
+     - -0.033 us/V
+     - loop, schematic
+   * - ramp_leakage: RAMP leakage against I0
+     - ≤ 270 ppm
+     - 9.3 ppm
+     - 0.16 ppm
+     - 33.9 ppm
+     - leakage bench, extracted core
+   * - startup_frequency: every mismatch sample, 30 samples
+     - ≥ 10 kHz
+     -
+     - 13.30 to 16.26 kHz
+     -
+     - whole loop, extracted core
+   * - cal_error_mismatch: 8 samples, each trimmed at its own points
+     - ≤ 1.5 C
+     - 0.072 to 0.378 C
+     -
+     -
+     - whole loop, extracted core
+   * - ramp_peak: RAMP peak
+     - ≤ 0.5 V
+     - 0.416 V
+     - 0.414 V
+     - 0.417 V
+     - macro conversion, extracted core
+
+The drawn core alone (signoff/ptat_core.toml, the same CI run) is DRC clean in
+KLayout and Magic, matches its schematic in LVS, and meets its own supply row.
+The four planted faults were all caught in that run: no_pair_cascodes by
+core_supply (13.9 to 19.2 %/V), missing_via by LVS, bias_leg_on_r0 by
+model_agreement (1.85 to 2.22%) and count_enable by logic_bench (128 errors).
+
+The oscillator frequency against temperature is plotted below at each corner,
+from the calibration bench on the schematic core (left) and on the extracted
+core of the same CI run (right). Each point is four times the count of a 1 s
+window.
+
+.. image:: frequency.png
 
 5. Calibration
 ==============
@@ -226,11 +450,86 @@ down.
 ------------------------------
 
 The trimmed error of the whole loop over -40 C to +40 C is given below for
-both trims at every corner, from the calibration bench of @RUN@ on the
-extracted core. Each corner is trimmed at its own -20 C and +30 C points with
+both trims at every corner, from the calibration bench of the CI run at commit ca23690 on
+the extracted core. Each corner is trimmed at its own -20 C and +30 C points with
 the one K_TC of the kit.
 
-@TRIMS@
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Nonlinear trim, worst
+     - Linear trim, worst
+     - fit_k_tc, information only
+   * - tt
+     - 0.241 C
+     - 0.634 C
+     - 5.23e-4 /K
+   * - ss_cold
+     - 0.084 C
+     - 0.800 C
+     - 5.83e-4 /K
+   * - ff_hot
+     - 0.208 C
+     - 0.669 C
+     - 4.95e-4 /K
+
+The counts behind the table (1 s window behind the divide-by-4) are given
+below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Temperature
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -55 C
+     - 4,344
+     -
+     -
+   * - -50 C
+     - 4,425
+     -
+     -
+   * - -40 C
+     - 4,586
+     - 3,711
+     - 5,875
+   * - -30 C
+     - 4,746
+     - 3,841
+     - 6,080
+   * - -20 C
+     - 4,905
+     - 3,971
+     - 6,283
+   * - -10 C
+     - 5,063
+     - 4,099
+     - 6,484
+   * - +0 C
+     - 5,220
+     - 4,225
+     - 6,684
+   * - +10 C
+     - 5,374
+     - 4,351
+     - 6,882
+   * - +20 C
+     - 5,527
+     - 4,474
+     - 7,077
+   * - +30 C
+     - 5,678
+     - 4,596
+     - 7,270
+   * - +40 C
+     - 5,826
+     - 4,717
+     - 7,461
 
 The same errors are plotted below against temperature, on the schematic core
 (left) and the extracted core (right). The dashed curves are the linear trim.
@@ -316,7 +615,7 @@ reasons are listed below.
        the reset switch has a half-size dummy.
    * - Switch leakage
      - approaches I0 at high temperature
-     - RAMP leakage at most @LEAK_FF@ ppm of I0 at ff, +40 C.
+     - RAMP leakage at most 34 ppm of I0 at ff, +40 C.
    * - Power
      - 0.15 uW at 1.1 V, bias shared with the SoC
      - 0.138 uW for the analog loop at 1.8 V, about 0.18 uW with the control

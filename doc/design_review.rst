@@ -66,10 +66,11 @@ extracted ptat_core and the schematics of the other leaf cells.
      - The power rows name the whole circuit, but the control logic and the
        one-shot crowbar current were left out of the budget.
      - Logic line 20 nA, one-shot line 15 nA, total 125 nA.
-     - whole bench at tt: the conversion with the control's standard cells
-       as transistors gives power_uw, and the d_cosim conversion gives
-       power_analog_uw for the loop alone; the flow's power report is printed
-       as a cross-check.
+     - whole bench at tt: power_uw comes from the conversion with the
+       control's standard cells as transistors, once that conversion checks
+       out, which it has not in ngspice (power_tt open). The d_cosim
+       conversion gives power_analog_uw for the loop alone, and the flow's
+       power report is printed as a cross-check.
    * - DR-6
      - moderate
      - A full run costs 80 to 110 CPU-minutes, and stretch-only temperatures
@@ -242,7 +243,8 @@ column names the test or run that covers it.
      - whole bench at every corner (rows conversion_done, conversion_count)
        and at tt with standard cells (cells_conversion_done,
        cells_conversion_count, power_tt); make conversion-corners, recorded
-       in the design notes.
+       in the design notes. The standard-cell conversion gives no valid
+       count in ngspice, so those rows stand open.
    * - RV-4
      - moderate
      - A slip that the core and loop benches see as well is fitted away, so
@@ -252,8 +254,8 @@ column names the test or run that covers it.
        script alike. The core bench sees a smaller I0 and the fit follows
        it, but the comparator and one-shot bias falls with it, which only
        the whole loop sees.
-     - fault bias_leg_on_r0 against model_agreement (2.0%, 1.8% and 2.2% at
-       tt, ss_cold and ff_hot with signoff sim on a patched copy).
+     - fault bias_leg_on_r0 against model_agreement (1.85% to 2.22% over the
+       three corners in the CI run).
    * - RV-5
      - moderate
      - A count enable that bypasses the window synchroniser only shifts both
@@ -263,5 +265,5 @@ column names the test or run that covers it.
        from the observed OSC and CLK_REF edges, with the synchronisers'
        latency, and checks the first and last divided edge at which COUNT
        moves.
-     - fault count_enable against logic_bench (128 errors with the patch
-       applied to a copy, 0 without).
+     - fault count_enable against logic_bench (128 errors in the CI run, 0
+       without the patch).

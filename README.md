@@ -39,6 +39,16 @@ row, and the mirror devices are two units each (W = 4 um, L = 16 um),
 interdigitated, because kit mismatch in the mirror set most of the spread of
 I0.
 
+The control, sunchill_ctrl, divides OSC by 4 in a two-stage ripple counter and
+counts the divided edges in a 16-bit saturating counter while a window of
+2^WINDOW CLK_REF cycles is open. The window comes from a ripple divider that
+is held in reset outside a conversion, and it crosses into the oscillator
+domain, and the counting state back, through two-flop synchronisers. RST_N is
+asserted at once and released on each clock. DONE rises once COUNT is final.
+The datasheet (doc/datasheet.rst) gives the pins, the conversion's timing,
+every row of the specification, the calibration, the move from the 1.1 V
+130 nm design, the reference requirements, noise, power, layout and mismatch.
+
 ## 2. Views
 
 The views of the IP and where they live are listed below.
@@ -86,19 +96,23 @@ VBP (the bias gate voltage for the comparator and one-shot).
 ## 4. Key parameters
 
 The parameters below come from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit 676750c on 2026-12-24, on the extracted core, with the other three leaf cells
-simulated from their schematics. Min and max are the least and greatest
-value over tt, ss_cold and ff_hot, and typ is the value at tt.
+signoff/sunchill.toml` at commit ca23690 on 2026-12-24, on the extracted core,
+with the other three leaf cells simulated from their schematics and the
+control through d_cosim. Min and max are the least and greatest value over
+tt, ss_cold and ff_hot, and typ is the value at tt.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| Oscillator frequency at the corner's temperature | 14.85 | 22.53 | 29.84 | kHz |
-| I0 | 7.37 | 10.02 | 11.79 | nA |
+| Oscillator frequency at the corner's temperature | 14.85 | 22.55 | 29.87 | kHz |
+| I0 at 27 C | 9.07 | 10.02 | 11.40 | nA |
 | Calibrated error, -40 to +40 C, nonlinear trim | 0.08 | 0.24 | 0.24 | C |
 | Supply sensitivity, 1.5 to 1.95 V at 27 C | 2.51 | 2.64 | 2.78 | C/V |
-| Average power at 1.8 V, 27 C, analog loop only | | 0.138 | | uW |
+| Average power at 1.8 V, 27 C, analog loop only (d_cosim conversion) | | 0.138 | | uW |
+| Conversion at WINDOW = 6, DONE after the supply ramp starts | 2.94 | 3.09 | 3.21 | ms |
+| Count at WINDOW = 15 (1 s), 27 C, from the frequency | | 5,637 | | counts |
 | Core start-up after a 1 ms supply ramp | 1.04 | 1.06 | 1.08 | ms |
 | Core area | | 17,515 | | um² |
+| Control, routed on sky130hd | | 147 | | cells |
 
 ## 5. Results
 
@@ -106,29 +120,37 @@ value over tt, ss_cold and ff_hot, and typ is the value at tt.
 
 Every row of the specification and the project's own rows are given below as
 the CI job's `signoff run signoff/sunchill.toml` printed them at commit
-676750c on 2026-12-24 (Section 7). The corners are
-tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C, resistors and capacitors high)
-and ff_hot (ff, 1.95 V, +40 C, resistors and capacitors low). Every whole-loop
-figure comes from the extracted ptat_core with timing_cap, comparator and
-oneshot from their schematics. The loop bench holds the three schematic cells
-only, and the core bench the extracted core only.
+ca23690 on 2026-12-24 (Section 7). The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
++40 C, resistors and capacitors low). Every whole-loop figure comes from the
+extracted ptat_core with timing_cap, comparator and oneshot from their
+schematics, and the whole bench's conversion holds the control's gate-level
+netlist through d_cosim. The loop bench holds the three schematic cells only,
+and the core bench the extracted core only.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
 | cal_error_tt | calibration | ≤ 1.5 C | 0.241 C | | | extracted core |
 | cal_error_corners | calibration | ≤ 2.5 C | 0.241 C | 0.084 C | 0.208 C | extracted core |
 | cal_error_55 (stretch) | calibration | ≤ 1.0 C | 0.575 C | | | extracted core |
-| function_tt | whole | 12 to 50 kHz | 22.53 kHz | | | extracted core |
-| function_corners | whole | 10 to 200 kHz | 22.53 kHz | 14.85 kHz | 29.84 kHz | extracted core |
+| function_tt | whole | 12 to 50 kHz | 22.55 kHz | | | extracted core, conversion |
+| function_corners | whole | 10 to 200 kHz | 22.55 kHz | 14.85 kHz | 29.87 kHz | extracted core, conversion |
 | core_startup | core | ≤ 1.5 ms | 1.056 ms | 1.084 ms | 1.045 ms | extracted core |
 | startup_mismatch | startup | ≥ 10 periods, 30 samples | | 19 to 24 | | extracted core |
 | supply_sensitivity | supply | ≤ 4 C/V | 2.64 C/V | 2.51 C/V | 2.78 C/V | extracted core |
 | ramp_settle | ramp | ≤ 1% | 4e-4 % | 8e-4 % | 4e-7 % | extracted core |
-| power_tt | whole | ≤ 0.5 uW | 0.138 uW | | | extracted core, analog loop only |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.138 uW | | | extracted core, analog loop only |
-| model_agreement | model | ≤ 1% | 0.084% | 0.081% | 0.144% | extracted core, from `signoff sim` on 2026-12-24, not yet from a CI run |
-| logic_bench, logic_reset | logic | 0 | not built | | | |
-| flow_setup, flow_hold, flow_route | flow | ≥ 0 ns, 0 | not built | | | |
+| power_tt | whole | ≤ 0.5 uW | not measured (pending) | | | standard-cell conversion invalid, Section 5.5 |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | not measured | | | as power_tt |
+| model_agreement | model | ≤ 1% | 0.084% | 0.081% | 0.144% | model against the whole loop, extracted core |
+| logic_bench | logic | 0 | 0 | | | RTL in the model, Icarus |
+| logic_reset | logic | 0 | 0 | | | RTL, Icarus |
+| flow_setup | flow | ≥ 0 ns | 898.2 ns | | | routed control, slow and fast |
+| flow_hold | flow | ≥ 0 ns | 0.094 ns | | | routed control, slow and fast |
+| flow_route | flow | 0 | 0 | | | routed control |
+| conversion_done (own) | whole | ≥ 1 | 1 | 1 | 1 | extracted core, d_cosim |
+| conversion_count (own) | whole | ≤ 1 count | 0.01 | 0.25 | 0.58 | extracted core, d_cosim |
+| cells_conversion_done (own) | whole | ≥ 1 | 0 (pending) | | | standard cells as transistors |
+| cells_conversion_count (own) | whole | ≤ 1 count | not measured (pending) | | | standard cells as transistors |
 | core_supply (own) | core | ≤ 0.27 %/V | 0.097 %/V | 0.161 %/V | 0.095 %/V | extracted core |
 | core_startup_leak (own) | core | ≤ 10 pA | 0.096 pA | 0.0006 pA | 0.41 pA | extracted core |
 | core_step_overshoot (own) | core | ≤ 10% | 2e-5 % | 6e-5 % | 1e-5 % | extracted core |
@@ -138,7 +160,7 @@ only, and the core bench the extracted core only.
 | ramp_leakage (own) | leakage | ≤ 270 ppm | 9.3 ppm | 0.16 ppm | 33.9 ppm | extracted core |
 | startup_frequency (own) | startup | ≥ 10 kHz, 30 samples | | 13.30 to 16.26 kHz | | extracted core |
 | cal_error_mismatch (own) | calibration | ≤ 1.5 C, 8 samples | 0.072 to 0.378 C | | | extracted core |
-| ramp_peak (own) | whole | ≤ 0.5 V | 0.416 V | 0.414 V | 0.417 V | extracted core |
+| ramp_peak (own) | whole | ≤ 0.5 V | 0.416 V | 0.414 V | 0.417 V | extracted core, conversion |
 
 signoff prints "met on the schematic" for every row whose bench holds one of
 the three undrawn cells. The drawn core in those benches is its extraction,
@@ -170,6 +192,11 @@ the right. The dashed curves are the linear trim through the same two points.
 
 ![Trimmed error against temperature](doc/calibration_error.png)
 
+The oscillator frequency against temperature is plotted below from the same
+two runs, four times the count of each 1 s window.
+
+![Frequency against temperature](doc/frequency.png)
+
 The drawn core is shown below (`make plot`). It measures 229 um by 76.5 um
 (17,515 um²), and its width is set by the 210 um segments of R0 at the bottom.
 The pair row and the mirror rows sit above R0, inside a substrate guard ring,
@@ -198,7 +225,33 @@ crossings` runs the core, leakage, loop and whole benches at the crossings of
 the specified ranges. Both run outside CI, and their results are recorded in
 Section 2 of doc/design_notes.rst. On 2026-12-24, with the extracted core, the
 worst trimmed error over 30 samples was 0.556 C at tt, 0.490 C at ss_cold and
-0.618 C at ff_hot, and every row that the crossings judge was met.
+0.618 C at ff_hot, and every row that the crossings judge was met. The
+crossings ran while the whole bench was still the analog loop alone, before
+it became the conversion of the macro, and they have not been run again.
+
+### 5.5 Control, model and whole conversion
+
+The logic bench passed with no errors and no unknown output after reset, and
+the flow routed the control with no violation and 0.094 ns of worst hold
+slack (the removal of the oscillator reset at the slow corner). The model
+agreed with the whole loop within 0.144% at every corner, and `make
+model-sweep` (run at commit e116f97, model fitted on the schematic cells)
+trimmed its counts from -55 C to +40 C to within 0.11 C with the nonlinear
+trim and 2.03 C with the linear one.
+
+The whole bench converts at WINDOW = 6 with the control's gate-level netlist
+through d_cosim, and COUNT lay within 0.58 counts of what the run's own
+frequency predicts at every corner. The same conversion with the kit's
+standard cells as transistors gives no valid count in ngspice. The kit's
+flops of the oscillator domain switch between clock edges within a time step
+of each OSC edge under every integration setting tried, and the same flops
+with nfet_01v8 in place of special_nfet_01v8 behave (Section 6.1 of
+doc/design_notes.rst, seven recorded attempts, and `make conversion-corners`
+at commit 8e0f1d6, which failed alike at all three corners). power_uw is
+printed only from a standard-cell conversion that checks out, so the power
+rows stand open in signoff/pending. The d_cosim conversion's analog loop
+draws 0.138 uW at tt, and the flow's power report puts the logic at no more
+than 0.043 uW.
 
 ## 6. Set-up
 
@@ -283,14 +336,17 @@ and a point that never settles fails the bench. Mismatch samples of the
 calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
 -55 C and -50 C for the stretch row.
 
-The CI job was run on a clean clone of commit 676750c with an empty HOME on
-2026-12-24. It exited 0 after 6 min 26 s of wall time and 47 CPU-minutes on 8
-cores. pytest passed 120 tests, signoff/ptat_core.toml ended SIGNOFF PASS, and
-signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of signoff/pending
-failing. Its spec check took 359 s.
+The CI job was run on a clean clone of commit ca23690 with an empty HOME on
+2026-12-24. It took 16 min 17 s of wall time and 85 CPU-minutes on 8 cores.
+pytest passed 175 tests, signoff/ptat_core.toml ended SIGNOFF PASS, and
+signoff/sunchill.toml failed only on the rows of signoff/pending and on a
+pending row for power_stretch, a stretch row that gates nothing and so may
+not stand in the list. That row was removed after the run.
 
-The planted faults and what catches them are listed below. Both were caught
-in that run, no_pair_cascodes with core_supply at 13.9 to 19.2 %/V.
+The planted faults and what catches them are listed below. All four were
+caught in that run: no_pair_cascodes with core_supply at 13.9 to 19.2 %/V,
+missing_via by LVS, bias_leg_on_r0 with model_agreement at 1.85 to 2.22%, and
+count_enable with 128 errors of the logic bench.
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
@@ -299,6 +355,3 @@ in that run, no_pair_cascodes with core_supply at 13.9 to 19.2 %/V.
 | Source of the VBP leg's M21 on VR0, in the schematic and the layout script alike | tests/faults/bias_leg_on_r0.patch | netlist and layout | model_agreement, on the extracted core |
 | Count enable of sunchill_ctrl taken from window_open, not from its synchroniser | tests/faults/count_enable.patch | none (the logic bench compiles the RTL) | logic_bench |
 
-bias_leg_on_r0 has not been through a CI run yet. `signoff sim` of the model
-bench on a patched copy read 2.03% at tt, 1.85% at ss_cold and 2.22% at
-ff_hot (Section 5.2 of doc/design_notes.rst).
