@@ -125,7 +125,7 @@ up to three divided periods and three CLK_REF cycles, about 42 cycles at the
 after the running window has been acknowledged.
 
 The timing of the whole conversion that the whole bench runs is given below
-at each corner, from the CI run at commit ca23690 (extracted core, control
+at each corner, from the CI run at commit fe9b108 (extracted core, control
 through d_cosim).
 
 .. list-table::
@@ -156,7 +156,7 @@ The rows of the specification are given below with their limits and figures
 at the three corners of sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.95 V, +40 C, resistors and
 capacitors low). Every figure comes from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit ca23690. "Extracted core" means that ptat_core
+signoff/sunchill.toml` at commit fe9b108. "Extracted core" means that ptat_core
 is its Magic extraction and the timing capacitor, comparator and one-shot
 their schematics. An empty cell is a corner that the row does not name.
 
@@ -450,7 +450,7 @@ down.
 ------------------------------
 
 The trimmed error of the whole loop over -40 C to +40 C is given below for
-both trims at every corner, from the calibration bench of the CI run at commit ca23690 on
+both trims at every corner, from the calibration bench of the CI run at commit fe9b108 on
 the extracted core. Each corner is trimmed at its own -20 C and +30 C points with
 the one K_TC of the kit.
 

@@ -96,7 +96,7 @@ VBP (the bias gate voltage for the comparator and one-shot).
 ## 4. Key parameters
 
 The parameters below come from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit ca23690 on 2026-12-24, on the extracted core,
+signoff/sunchill.toml` at commit fe9b108 on 2026-12-24, on the extracted core,
 with the other three leaf cells simulated from their schematics and the
 control through d_cosim. Min and max are the least and greatest value over
 tt, ss_cold and ff_hot, and typ is the value at tt.
@@ -120,7 +120,7 @@ tt, ss_cold and ff_hot, and typ is the value at tt.
 
 Every row of the specification and the project's own rows are given below as
 the CI job's `signoff run signoff/sunchill.toml` printed them at commit
-ca23690 on 2026-12-24 (Section 7). The corners are tt (1.8 V, 27 C), ss_cold
+fe9b108 on 2026-12-24 (Section 7). The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
 +40 C, resistors and capacitors low). Every whole-loop figure comes from the
 extracted ptat_core with timing_cap, comparator and oneshot from their
@@ -336,12 +336,13 @@ and a point that never settles fails the bench. Mismatch samples of the
 calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
 -55 C and -50 C for the stretch row.
 
-The CI job was run on a clean clone of commit ca23690 with an empty HOME on
-2026-12-24. It took 16 min 17 s of wall time and 85 CPU-minutes on 8 cores.
-pytest passed 175 tests, signoff/ptat_core.toml ended SIGNOFF PASS, and
-signoff/sunchill.toml failed only on the rows of signoff/pending and on a
-pending row for power_stretch, a stretch row that gates nothing and so may
-not stand in the list. That row was removed after the run.
+The CI job was run on a clean clone of commit fe9b108 with an empty HOME on
+2026-12-24. It exited 0 after 15 min 51 s of wall time and 88 CPU-minutes on
+8 cores. pytest passed 175 tests, signoff/ptat_core.toml ended SIGNOFF PASS,
+and signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of
+signoff/pending failing. An earlier run at commit ca23690 gave the same
+figures and failed only because signoff/pending still held a row for the
+stretch row power_stretch, which gates nothing.
 
 The planted faults and what catches them are listed below. All four were
 caught in that run: no_pair_cascodes with core_supply at 13.9 to 19.2 %/V,
