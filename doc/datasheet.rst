@@ -840,7 +840,7 @@ with its reason.
    * - cells_conversion_done, cells_conversion_count
      - Not met. In ngspice the kit's flops of the OSC domain switch between
        clock edges within a time step of each OSC edge, under gear and
-       trapezoidal integration and at every tolerance tried (seven recorded
+       trapezoidal integration and at every tolerance tried (eight recorded
        attempts, Section 6.1 of the design notes). The same flops with
        nfet_01v8 in place of the kit's special_nfet_01v8 behave. The
        gate-level conversion through d_cosim is valid at every corner.

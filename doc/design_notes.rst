@@ -949,6 +949,10 @@ step while RST_N, its D input and VDD all stay at 1.8 V).
    * - as above with the largest step held to 50 ns and to 20 ns
      - 1.1 ms in 590 s and 1,222 s
      - The same.
+   * - gear, reltol 1e-2, sources without breakpoints
+     - 1.1 ms in 272 s
+     - The OSC domain still flipped at OSC edges, although a lone toggling
+       dfrtp_1 on a PULSE clock switched correctly at this setting.
 
 On one dfrtp_1 toggling on a PULSE clock, gear switched Q on both clock
 edges (24 transitions for 12 rising edges) at reltol 1e-3 and 1e-4 and with a
@@ -957,7 +961,8 @@ step of at most 10 ns, while a clock with tanh edges and no breakpoint gave
 gave 12 under gear with the PULSE clock, so the kit's special_nfet_01v8 model
 is involved. A reset synchroniser and divide-by-4 clocked by 254 ns pulses
 with 200 ps edges gave the right count only for some settings, and a tighter
-reltol made it worse. No option set gave a valid conversion, so the
+reltol made it worse, which points at the model's charges over very short
+time steps. No option set gave a valid conversion, so the
 standard-cell rows and the power rows that depend on them stay open.
 
 `make conversion-corners` ran the standard-cell conversion at tt, ss_cold and

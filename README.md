@@ -246,7 +246,7 @@ standard cells as transistors gives no valid count in ngspice. The kit's
 flops of the oscillator domain switch between clock edges within a time step
 of each OSC edge under every integration setting tried, and the same flops
 with nfet_01v8 in place of special_nfet_01v8 behave (Section 6.1 of
-doc/design_notes.rst, seven recorded attempts, and `make conversion-corners`
+doc/design_notes.rst, eight recorded attempts, and `make conversion-corners`
 at commit 8e0f1d6, which failed alike at all three corners). power_uw is
 printed only from a standard-cell conversion that checks out, so the power
 rows stand open in signoff/pending. The d_cosim conversion's analog loop
