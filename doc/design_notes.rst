@@ -992,3 +992,54 @@ the table below gives.
      - 0
 The d_cosim conversion, whose bridges see only the analog OSC, is valid at
 every corner.
+
+6.2 Crossings of the conversion
+-------------------------------
+
+The crossings of Section 2.4 were run again once the whole bench had become
+the conversion of the macro (`signoff sim benches/crossings.toml core leakage
+loop whole --samples 0` at the six crossing corners, at commit 36c0f28, 1 min
+23 s of wall time and 7.7 CPU-minutes on six cores). The core, leakage and
+loop figures were those of Section 2.4, and every conversion through d_cosim
+finished, as the table below gives. The standard-cell and power rows name tt
+only, so they had no figure at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - Frequency
+     - COUNT
+     - Expected
+     - DONE
+   * - ss, -40 C, 1.95 V, RC high
+     - 14.91 kHz
+     - 8
+     - 7.28
+     - 3.43 ms
+   * - ff, +40 C, 1.5 V, RC low
+     - 29.76 kHz
+     - 14
+     - 14.53
+     - 2.94 ms
+   * - ss, -40 C, 1.5 V, RC low
+     - 25.03 kHz
+     - 13
+     - 12.22
+     - 3.12 ms
+   * - ff, +40 C, 1.95 V, RC high
+     - 17.74 kHz
+     - 9
+     - 8.66
+     - 3.18 ms
+   * - fs, 27 C, 1.8 V
+     - 22.54 kHz
+     - 11
+     - 11.01
+     - 3.09 ms
+   * - sf, 27 C, 1.8 V
+     - 22.56 kHz
+     - 11
+     - 11.01
+     - 3.09 ms

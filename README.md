@@ -225,9 +225,11 @@ crossings` runs the core, leakage, loop and whole benches at the crossings of
 the specified ranges. Both run outside CI, and their results are recorded in
 Section 2 of doc/design_notes.rst. On 2026-12-24, with the extracted core, the
 worst trimmed error over 30 samples was 0.556 C at tt, 0.490 C at ss_cold and
-0.618 C at ff_hot, and every row that the crossings judge was met. The
-crossings ran while the whole bench was still the analog loop alone, before
-it became the conversion of the macro, and they have not been run again.
+0.618 C at ff_hot, and every row that the crossings judge was met. They
+were run again at commit 36c0f28 once the whole bench had become the
+conversion of the macro, and every conversion at the six crossings finished
+with COUNT within 0.78 counts of its own frequency (Section 6.2 of
+doc/design_notes.rst).
 
 ### 5.5 Control, model and whole conversion
 
