@@ -19,7 +19,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 MAGIC_FLAGS  := -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE   ?= /opt/eda/bin/python
 
-.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic model-sweep conversion-corners power-branches clean
+.PHONY: all netlists layout flow plot calibration-plot venv test signoff demo core-curvature crossings mismatch noise logic model-sweep conversion-corners divider-cells power-branches clean
 
 all: netlists layout flow
 
@@ -129,6 +129,10 @@ mismatch: netlists layout
 # corner, outside CI
 conversion-corners: netlists layout flow
 	signoff sim benches/conversion_corners.toml whole_cells --corner tt,ss_cold,ff_hot -j 3
+
+# the control's OSC-domain front alone as standard cells on three clocks, at tt
+divider-cells: netlists layout
+	signoff sim benches/conversion_corners.toml divider_cells --corner tt
 
 # ptat_core alone over temperature against the K_TC derivation, in build/core_curvature
 core-curvature: netlists $(PYTHON_READY)
