@@ -838,12 +838,16 @@ with its reason.
        circuit is estimated at about 0.18 uW, below both limits, but this is
        an estimate and not a simulation.
    * - cells_conversion_done, cells_conversion_count
-     - Not met. In ngspice the kit's flops of the OSC domain switch between
-       clock edges within a time step of each OSC edge, under gear and
-       trapezoidal integration and at every tolerance tried (eight recorded
-       attempts, Section 6.1 of the design notes). The same flops with
-       nfet_01v8 in place of the kit's special_nfet_01v8 behave. The
-       gate-level conversion through d_cosim is valid at every corner.
+     - Not met. In ngspice the kit's flops of the OSC domain change state
+       between clock edges, within one time step while their clock, data,
+       reset and supply hold still, under gear and trapezoidal integration
+       and at every tolerance tried (nine recorded attempts, Section 6.1 of
+       the design notes). The best run (gear with maxord 1 and trtol 1, at
+       tt, 6,076 s of CPU time, extracted core) raised DONE when the
+       window closed, 2.48 ms after START, but counted 1 against 11.02.
+       `make divider-cells` (commit 8dedc92) shows the fault on the control's
+       reset synchroniser and divide-by-4 alone. The gate-level conversion
+       through d_cosim is valid at every corner.
 
 The limitations below apply to the figures of this datasheet.
 

@@ -953,17 +953,107 @@ step while RST_N, its D input and VDD all stay at 1.8 V).
      - 1.1 ms in 272 s
      - The OSC domain still flipped at OSC edges, although a lone toggling
        dfrtp_1 on a PULSE clock switched correctly at this setting.
+   * - gear with maxord 1 (backward Euler), reltol 1e-3, abstol 1e-12,
+       vntol 1e-6, KLU, sources without breakpoints, 4.4 ms
+     - 2,810 s
+     - DONE 2.07 ms, 1.57 ms after START, COUNT 0.
+   * - gear with trtol 1 in place of the default 7, reltol 1e-3, abstol 1e-12,
+       vntol 1e-6, KLU, sources without breakpoints, 4.4 ms
+     - 1,900 s
+     - DONE 1.90 ms, 1.40 ms after START, COUNT 0.
+   * - gear with maxord 1 and trtol 1, reltol 1e-3, abstol 1e-12, vntol 1e-6,
+       KLU, sources without breakpoints, 4.4 ms
+     - 6,076 s
+     - DONE 2.98 ms, 2.48 ms after START, where the window closes, so the
+       reference domain ran right. COUNT 1 against 11.02 from the same run's
+       22.565 kHz: the OSC domain still flipped.
 
 On one dfrtp_1 toggling on a PULSE clock, gear switched Q on both clock
 edges (24 transitions for 12 rising edges) at reltol 1e-3 and 1e-4 and with a
 step of at most 10 ns, while a clock with tanh edges and no breakpoint gave
 12. The same flop with its special_nfet_01v8 devices replaced by nfet_01v8
-gave 12 under gear with the PULSE clock, so the kit's special_nfet_01v8 model
-is involved. A reset synchroniser and divide-by-4 clocked by 254 ns pulses
+gave 12 under gear with the PULSE clock. On the loop's clock the same
+replacement did not help (below), so that model is not the cause. A reset
+synchroniser and divide-by-4 clocked by 254 ns pulses
 with 200 ps edges gave the right count only for some settings, and a tighter
-reltol made it worse, which points at the model's charges over very short
-time steps. No option set gave a valid conversion, so the
+reltol made it worse. No option set gave a valid conversion, so the
 standard-cell rows and the power rows that depend on them stay open.
+
+The last three rows of the table above are the ninth attempt. They were run on
+the conversion deck of `make conversion-corners` at tt from a scratch copy of
+commit eb86160 whose only change put each option set into the standard-cell
+view, three runs at once on one thread each. The last gives the best figure so
+far, but its count still fails, and it takes about 100 minutes of CPU time
+for one conversion, so the standard-cell view of the whole bench keeps gear
+with reltol 1e-3, abstol 1e-12, vntol 1e-6 and KLU.
+
+The ninth attempt also cut the failure down to the OSC-domain front of the
+control: its reset synchroniser and divide-by-4 (four dfrtp_1, one dfrtn_1 and
+two inv_1, wired as the gate-level netlist wires them). benches/divider_cells.py
+(`make divider-cells`) runs that front on a PULSE clock, on the same pulse
+train with tanh edges and no breakpoint, and on OSC of the analog loop, under
+gear and trapezoidal integration. The loop is the extracted core with the
+other analog cells from their schematics. It ran at tt at commit 8dedc92, on
+one thread in 2 min 12 s of wall time, with the results below. An edge error of zero and no
+fall of the synchroniser after release are right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 20 20 22
+
+   * - Clock
+     - Method
+     - Synchroniser falls
+     - Divider edge error
+     - OSC rises after release
+   * - PULSE
+     - gear
+     - 0
+     - 0
+     - 19
+   * - PULSE
+     - trapezoidal
+     - 0
+     - 0
+     - 19
+   * - tanh edges
+     - gear
+     - 0
+     - 29
+     - 19
+   * - tanh edges
+     - trapezoidal
+     - 0
+     - 0
+     - 19
+   * - analog loop
+     - gear
+     - 17
+     - 29
+     - 19
+   * - analog loop
+     - trapezoidal
+     - 6
+     - 1
+     - 11
+
+On the loop's clock under gear, a flop of the front changes state within one
+time step while its clock, data, reset and supply all hold still, some
+nanoseconds before the OSC edge, and a node between two series pfets of the
+flop reaches 2.28 V, above the 1.8 V supply, which no path in the cell can
+give. The flip is therefore numerical, not the circuit's. The loop under
+trapezoidal integration loses OSC pulses (11 rises after release where gear
+gives 19), so neither method serves the whole conversion.
+
+The following variants of the loop-clock case were run once each from scratch
+copies of the bench's deck during the ninth attempt, and are not committed.
+None gave a right count: device bypass off; rshunt 1e12 and 1e10; gmin 1e-9;
+chgtol 1e-16 to 1e-18 with trtol 1; the largest step held to 5 ns, 2 ns and
+1 ns (the last taking 1,353 s for 1.1 ms); the supply of the loop split from
+that of the flops; OSC copied to the flops through an ideal buffer; the
+special_nfet_01v8 devices of the cells replaced by nfet_01v8 at W = 0.42 um
+(the continuous nfet_01v8 model starts at 0.42 um); and 0.3 fF added from
+every inner node of the cells to ground.
 
 `make conversion-corners` ran the standard-cell conversion at tt, ss_cold and
 ff_hot at commit 8e0f1d6 (gear, reltol 1e-3, sources without breakpoints),

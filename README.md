@@ -245,11 +245,15 @@ The whole bench converts at WINDOW = 6 with the control's gate-level netlist
 through d_cosim, and COUNT lay within 0.58 counts of what the run's own
 frequency predicts at every corner. The same conversion with the kit's
 standard cells as transistors gives no valid count in ngspice. The kit's
-flops of the oscillator domain switch between clock edges within a time step
-of each OSC edge under every integration setting tried, and the same flops
-with nfet_01v8 in place of special_nfet_01v8 behave (Section 6.1 of
-doc/design_notes.rst, eight recorded attempts, and `make conversion-corners`
-at commit 8e0f1d6, which failed alike at all three corners). power_uw is
+flops of the oscillator domain change state between clock edges, within one
+time step while their clock, data, reset and supply hold still, under every
+integration setting tried (Section 6.1 of doc/design_notes.rst, nine recorded
+attempts; `make conversion-corners` at commit 8e0f1d6 failed alike at all
+three corners). The best run, under gear with maxord 1 and trtol 1, raised
+DONE when the window closed but counted 1 against 11.02, in 6,076 s of CPU
+time. `make divider-cells` shows the fault on the control's reset
+synchroniser and divide-by-4 alone: they count right on a PULSE clock and
+wrong on the analog loop's OSC. power_uw is
 printed only from a standard-cell conversion that checks out, so the power
 rows stand open in signoff/pending. The d_cosim conversion's analog loop
 draws 0.138 uW at tt, and the flow's power report puts the logic at no more
