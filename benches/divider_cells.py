@@ -28,13 +28,13 @@ from pathlib import Path
 import numpy as np
 
 from loop_run import ROOT, RunError, run_deck
+from whole import CELLS_DIR
 
 sys.path.insert(0, str(ROOT))
 
 from sunchill import period  # noqa: E402
 
-PDK       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-CELLS     = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+CELLS     = CELLS_DIR / "spice" / "sky130_fd_sc_hd.spice"
 STOP_S    = 1.1e-3
 RESET_S   = 200e-6
 PERIOD_S  = 44.2e-6     # about the loop's period at tt

@@ -346,9 +346,9 @@ The CI job was last run on a clean clone of commit 9a9ed02 with an empty HOME
 on 2026-12-24. It exited 0 after 23 min 53 s of wall time and 135 CPU-minutes
 on 8 cores, with the same figures as the run at commit fe9b108 that the tables
 of this README and the datasheet name (15 min 51 s of wall time and 88
-CPU-minutes). In both runs pytest passed 175 tests, signoff/ptat_core.toml ended SIGNOFF PASS,
-and signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of
-signoff/pending failing. An earlier run at commit ca23690 gave the same
+CPU-minutes). In both runs pytest passed 175 tests, signoff/ptat_core.toml
+ended SIGNOFF PASS, and signoff/sunchill.toml ended SIGNOFF OPEN with only the
+rows of signoff/pending failing. An earlier run at commit ca23690 gave the same
 figures and failed only because signoff/pending still held a row for the
 stretch row power_stretch, which gates nothing.
 
