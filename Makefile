@@ -91,14 +91,21 @@ calibration-plot: $(PYTHON_READY)
 # Conversion control through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
 
-FLOW_SOURCES := rtl/sunchill_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+FLOW_SOURCES := rtl/sunchill_ctrl.sv $(filter-out flow/cell_areas.py,$(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py))
+KIT_CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+AREA_CELLS   := $(BUILD)/flow/sky130_fd_sc_hd_areas.spice
 
-flow: $(BUILD)/flow/sunchill_ctrl.spice
+flow: $(BUILD)/flow/sunchill_ctrl.spice $(AREA_CELLS)
 
 # run_flow.py writes the routed netlist sunchill_ctrl.v beside the SPICE one
 $(BUILD)/flow/sunchill_ctrl.spice: $(FLOW_SOURCES)
 	@mkdir -p $(@D)
 	python3 flow/run_flow.py $(@D)
+
+# the kit's cells with diffusion areas, for the benches that run them as transistors
+$(AREA_CELLS): flow/cell_areas.py $(KIT_CELLS)
+	@mkdir -p $(@D)
+	python3 flow/cell_areas.py $@
 
 # ----------------------------------------------------------------------------
 # Product tests, sign-off and the main job
@@ -125,10 +132,10 @@ crossings: netlists layout
 mismatch: netlists layout
 	signoff sim benches/mismatch.toml calibration --samples 30
 
-# whole conversion with the control's standard cells as transistors at every
-# corner, outside CI
+# whole conversion with the control's standard cells as transistors, clocked
+# by the loop and on a replay of the d_cosim OSC, at every corner, outside CI
 conversion-corners: netlists layout flow
-	signoff sim benches/conversion_corners.toml whole_cells --corner tt,ss_cold,ff_hot -j 3
+	signoff sim benches/conversion_corners.toml whole_cells whole_replay --corner tt,ss_cold,ff_hot -j 3
 
 # the control's OSC-domain front alone as standard cells on three clocks, at tt
 divider-cells: netlists layout
@@ -142,8 +149,9 @@ core-curvature: netlists $(PYTHON_READY)
 noise: netlists $(PYTHON_READY)
 	$(PYTHON) benches/noise.py
 
-# Icarus logic bench and reset test of the control, in build/logic
-logic:
+# Icarus logic bench, reset test and crossings of the control, RTL and routed
+# netlist, in build/logic
+logic: flow
 	$(BASE_PYTHON) benches/logic.py $(BUILD)/logic
 
 # fitted model from -55 C to +40 C at every corner, in build/model_sweep

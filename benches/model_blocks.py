@@ -138,6 +138,7 @@ module model_tb;
 {overrides}
     ) dut (
         .TEMP_C   (temp_c),
+        .EN       (1'b1),
         .CLK_REF  (clk_ref),
         .RST_N    (rst_n),
         .START    (1'b0),
@@ -145,7 +146,8 @@ module model_tb;
         .OSC      (osc),
         .COUNT    (count),
         .DONE     (done),
-        .OVERFLOW (overflow)
+        .OVERFLOW (overflow),
+        .NOOSC    ()
     );
 
     always #15258.789 clk_ref = ~clk_ref;

@@ -82,6 +82,7 @@ module sweep_tb;
 {overrides}
     ) dut (
         .TEMP_C   (temp_c),
+        .EN       (1'b1),
         .CLK_REF  (clk_ref),
         .RST_N    (rst_n),
         .START    (start),
@@ -89,7 +90,8 @@ module sweep_tb;
         .OSC      (osc),
         .COUNT    (count),
         .DONE     (done),
-        .OVERFLOW (overflow)
+        .OVERFLOW (overflow),
+        .NOOSC    ()
     );
 
     always #15258.789 clk_ref = ~clk_ref;
@@ -161,9 +163,11 @@ def netlist_text():
 def rtl_counts(folder, parameters):
     overrides = ",\n".join(f"        .{name:<9s} ({value:.12e})"
                            for name, value in parameters.overrides().items())
+    # DONE may follow the window by 24 cycles and 64 OSC periods, about 234
+    # cycles at the 10 kHz floor
     (folder / "sweep_tb.sv").write_text(TESTBENCH.format(
         overrides=overrides, window=WINDOW, steps=len(SWEEP_C), first_c=f"{SWEEP_C[0]:.1f}",
-        limit=2 ** WINDOW + 64))
+        limit=2 ** WINDOW + 256))
     compile_ = subprocess.run(
         ["iverilog", "-g2012", "-o", "sweep_tb.vvp", "sweep_tb.sv",
          str(ROOT / "model" / "sunchill_model.sv"), str(ROOT / "rtl" / "sunchill_ctrl.sv")],

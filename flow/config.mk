@@ -50,4 +50,8 @@ export PRE_CTS_TCL       = $(FLOW_DIR)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export SETUP_SLACK_MARGIN     = 0.05
-export HOLD_SLACK_MARGIN      = 0.05
+
+# Repair sees placement parasitics. The routed extraction at the slow corner
+# takes about 0.1 ns more from the removal paths of ref_rst_n, so hold is
+# repaired with margin to spare.
+export HOLD_SLACK_MARGIN      = 0.3

@@ -11,7 +11,7 @@ from pathlib import Path
 DESIGN = "sunchill_ctrl"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = (["CLK_REF", "RST_N", "START"] + [f"WINDOW{bit}" for bit in range(3, -1, -1)] + ["OSC"]
-         + [f"COUNT{bit}" for bit in range(15, -1, -1)] + ["DONE", "OVERFLOW", "VPWR", "VGND"])
+         + [f"COUNT{bit}" for bit in range(15, -1, -1)] + ["DONE", "OVERFLOW", "NOOSC", "VPWR", "VGND"])
 SUPPLIES = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"}
 OUTPUTS = {"HI", "LO", "Q", "Q_N", "X", "Y", "COUT", "SUM"}
 

@@ -34,19 +34,19 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     create_generated_clock -name OSC_DIV4 -source [sunchill_driver {osc_div[0]}] \
         -master_clock OSC_DIV2 -edges {2 4 6} [sunchill_driver {osc_div[1]}]
 
-    # The window stages are modelled with two CLK_REF periods each rather than
+    # The timer stages are modelled with two CLK_REF periods each rather than
     # 2^(n+1), because OpenSTA keeps times in single precision and a 1 s period
     # leaves it about 2 ns of resolution. Every edge of a stage still falls on
     # a falling CLK_REF edge plus the ripple latency, which is all that the
     # checks of the divider and the window logic need.
     create_generated_clock -name REF_DIV0 -source [get_ports CLK_REF] \
-        -master_clock CLK_REF -edges {2 4 6} [sunchill_driver {window_div[0]}]
+        -master_clock CLK_REF -edges {2 4 6} [sunchill_driver {timer[0]}]
     for {set stage 1} {$stage < 16} {incr stage} {
         set previous [expr {$stage - 1}]
         create_generated_clock -name REF_DIV$stage \
-            -source [sunchill_driver "window_div\[$previous\]"] \
+            -source [sunchill_driver "timer\[$previous\]"] \
             -master_clock REF_DIV$previous -divide_by 1 -invert \
-            [sunchill_driver "window_div\[$stage\]"]
+            [sunchill_driver "timer\[$stage\]"]
     }
 }
 

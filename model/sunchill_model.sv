@@ -25,6 +25,7 @@ module sunchill_model #(
     parameter real T_PULSE   = 1.0e-6
 ) (
     input  real         TEMP_C,
+    input  logic        EN,
     input  logic        CLK_REF,
     input  logic        RST_N,
     input  logic        START,
@@ -32,7 +33,8 @@ module sunchill_model #(
     output logic        OSC,
     output logic [15:0] COUNT,
     output logic        DONE,
-    output logic        OVERFLOW
+    output logic        OVERFLOW,
+    output logic        NOOSC
 );
 
     // ------------------------------------------------------------------------
@@ -52,16 +54,21 @@ module sunchill_model #(
     endfunction
 
     // The period is read again at every cycle, so a change of TEMP_C takes
-    // effect at the next reset pulse.
+    // effect at the next reset pulse. EN low holds OSC low, as the loop's
+    // enable does, and a ramp under way when it falls gives no pulse.
     real period_s;
 
     initial begin
         OSC = 1'b0;
         #1;
         forever begin
+            wait (EN === 1'b1);
             period_s = period(TEMP_C + 273.15);
-            #((period_s - T_PULSE) * 1.0e9) OSC = 1'b1;
-            #(T_PULSE * 1.0e9)              OSC = 1'b0;
+            #((period_s - T_PULSE) * 1.0e9);
+            if (EN === 1'b1) begin
+                OSC = 1'b1;
+                #(T_PULSE * 1.0e9) OSC = 1'b0;
+            end
         end
     end
 
@@ -77,7 +84,8 @@ module sunchill_model #(
         .OSC      (OSC),
         .COUNT    (COUNT),
         .DONE     (DONE),
-        .OVERFLOW (OVERFLOW)
+        .OVERFLOW (OVERFLOW),
+        .NOOSC    (NOOSC)
     );
 
 endmodule

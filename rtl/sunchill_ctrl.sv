@@ -12,8 +12,16 @@ module sunchill_ctrl (
     input  logic        OSC,
     output logic [15:0] COUNT,
     output logic        DONE,
-    output logic        OVERFLOW
+    output logic        OVERFLOW,
+    output logic        NOOSC
 );
+
+    // Windows below 2^WINDOW_MIN cycles (488 us) could fall between two
+    // divided edges of a 10 kHz oscillator and never be seen, so they are
+    // raised to it. A wait for the oscillator domain gives up after
+    // 2^WAIT_BIT cycles (7.8 ms).
+    localparam int WINDOW_MIN = 4;
+    localparam int WAIT_BIT   = 8;
 
     // ------------------------------------------------------------------------
     // Reference domain
@@ -50,66 +58,124 @@ module sunchill_ctrl (
 
     assign ack = ack_sync[1];
 
-    // Window divider. A ripple counter on the falling edge of CLK_REF, held in
-    // reset outside the window, so only its first stage sees the clock while
-    // idle and its bits have settled half a period before the window logic
-    // samples them. Bit WINDOW first rises 2^WINDOW rising edges after the
-    // window opens.
-    logic        window_open;
-    logic [15:0] window_div;
+    // Timer, a ripple counter on the falling edge of CLK_REF held in reset
+    // while timer_run is low, so it draws nothing between conversions and its
+    // bits have settled half a period before they are sampled. Released on
+    // the rising edge that opens the window, bit n first rises 2^n rising
+    // edges later.
+    logic        timer_run;
+    logic [15:0] timer;
 
-    always_ff @(negedge CLK_REF or negedge window_open)
-        if (!window_open) window_div[0] <= 1'b0;
-        else              window_div[0] <= ~window_div[0];
+    always_ff @(negedge CLK_REF or negedge timer_run)
+        if (!timer_run) timer[0] <= 1'b0;
+        else            timer[0] <= ~timer[0];
 
-    for (genvar i = 1; i < 16; i++) begin : g_window_div
-        always_ff @(negedge window_div[i-1] or negedge window_open)
-            if (!window_open) window_div[i] <= 1'b0;
-            else              window_div[i] <= ~window_div[i];
+    for (genvar i = 1; i < 16; i++) begin : g_timer
+        always_ff @(negedge timer[i-1] or negedge timer_run)
+            if (!timer_run) timer[i] <= 1'b0;
+            else            timer[i] <= ~timer[i];
     end
 
     logic window_end;
-    assign window_end = window_div[WINDOW];
+    logic wait_over;
 
-    // conversion sequence
-    //   flush   window closed once acknowledged, waiting for the oscillator
-    //           domain to stop
-    //   open    window open until its end, once counting is acknowledged
-    //   closing window closed, waiting for the last count to land
-    //
-    // A restart keeps a window that is not yet acknowledged open until it is.
-    // A gap of one CLK_REF cycle is shorter than a divided OSC period, so the
-    // oscillator domain could miss it and carry its count into the new window.
-    logic flush;
-    logic closing;
+    assign window_end = (WINDOW < WINDOW_MIN) ? timer[WINDOW_MIN] : timer[WINDOW];
+    assign wait_over  = timer[WAIT_BIT];
+
+    // Conversion sequence. The request to the oscillator domain follows a
+    // four-phase handshake, so it changes only once the acknowledge has
+    // followed its last change, except at the end of the window, which is
+    // never moved.
+    //   PROBE    request raised, waiting for the oscillator domain to answer
+    //   FLUSH    request dropped, waiting for the oscillator domain to stop
+    //   ARM      one idle cycle, so that the window and the timer start together
+    //   OPEN     window of 2^WINDOW cycles
+    //   CLOSING  waiting for the last count to land
+    typedef enum logic [2:0] {IDLE, PROBE, FLUSH, ARM, OPEN, CLOSING} state_t;
+
+    state_t state;
+    state_t state_next;
+    logic   request;
+    logic   request_next;
+    logic   acked;
+    logic   finish;
+    logic   give_up;
+
+    always_comb begin
+        state_next   = state;
+        request_next = request;
+        finish       = 1'b0;
+        give_up      = 1'b0;
+
+        // A restart never raises the request while an acknowledge is still up.
+        if (start_edge) begin
+            if (request || !ack) begin
+                state_next   = PROBE;
+                request_next = 1'b1;
+            end else begin
+                state_next   = FLUSH;
+                request_next = 1'b0;
+            end
+        end else begin
+            case (state)
+                PROBE:
+                    if (ack) begin
+                        state_next   = FLUSH;
+                        request_next = 1'b0;
+                    end else if (wait_over) begin
+                        give_up = 1'b1;
+                    end
+                FLUSH:
+                    if (!ack)           state_next = ARM;
+                    else if (wait_over) give_up    = 1'b1;
+                ARM: begin
+                    state_next   = OPEN;
+                    request_next = 1'b1;
+                end
+                OPEN:
+                    if (window_end) begin
+                        state_next   = CLOSING;
+                        request_next = 1'b0;
+                    end
+                CLOSING:
+                    if (acked && !ack)  finish  = 1'b1;
+                    else if (wait_over) give_up = 1'b1;
+                default: ;
+            endcase
+        end
+
+        if (finish || give_up) begin
+            state_next   = IDLE;
+            request_next = 1'b0;
+        end
+    end
 
     always_ff @(posedge CLK_REF or negedge ref_rst_n)
         if (!ref_rst_n) begin
-            flush       <= 1'b0;
-            window_open <= 1'b0;
-            closing     <= 1'b0;
-            DONE        <= 1'b0;
-        end else if (start_edge) begin
-            flush       <= 1'b1;
-            window_open <= window_open && !ack;
-            closing     <= 1'b0;
-            DONE        <= 1'b0;
-        end else if (flush) begin
-            if (window_open) begin
-                if (ack) window_open <= 1'b0;
-            end else if (!ack) begin
-                flush       <= 1'b0;
-                window_open <= 1'b1;
-            end
-        end else if (window_open) begin
-            if (window_end && ack) begin
-                window_open <= 1'b0;
-                closing     <= 1'b1;
-            end
-        end else if (closing) begin
-            if (!ack) begin
-                closing <= 1'b0;
-                DONE    <= 1'b1;
+            state     <= IDLE;
+            request   <= 1'b0;
+            timer_run <= 1'b0;
+            acked     <= 1'b0;
+            DONE      <= 1'b0;
+            NOOSC     <= 1'b0;
+        end else begin
+            state   <= state_next;
+            request <= request_next;
+
+            // the timer restarts with every state and runs through the window and the waits
+            timer_run <= !start_edge && (state_next == OPEN
+                         || (state_next == state
+                             && (state == PROBE || state == FLUSH || state == CLOSING)));
+
+            if (state == ARM)                                acked <= 1'b0;
+            else if ((state == OPEN || state == CLOSING) && ack) acked <= 1'b1;
+
+            if (start_edge) begin
+                DONE  <= 1'b0;
+                NOOSC <= 1'b0;
+            end else if (finish || give_up) begin
+                DONE  <= 1'b1;
+                NOOSC <= give_up;
             end
         end
 
@@ -139,32 +205,39 @@ module sunchill_ctrl (
         if (!osc_rst_n) osc_div[1] <= 1'b0;
         else            osc_div[1] <= ~osc_div[1];
 
-    // window from the reference domain
+    // request from the reference domain
     logic [1:0] window_sync;
     logic       enable;
 
     always_ff @(posedge osc_div[1] or negedge osc_rst_n)
         if (!osc_rst_n) window_sync <= 2'b00;
-        else            window_sync <= {window_sync[0], window_open};
+        else            window_sync <= {window_sync[0], request};
 
     assign enable = window_sync[1];
 
-    // Saturating counter. The first divided edge of a window restarts it at
-    // one, so every divided edge seen with the window open is counted.
+    // Saturating counter. The first divided edge of a request restarts it at
+    // one, so every divided edge seen with the request up is counted.
+    logic [15:0] count;
+    logic        overflow;
+
     always_ff @(posedge osc_div[1] or negedge osc_rst_n)
         if (!osc_rst_n) begin
             counting <= 1'b0;
-            COUNT    <= 16'd0;
-            OVERFLOW <= 1'b0;
+            count    <= 16'd0;
+            overflow <= 1'b0;
         end else begin
             counting <= enable;
             if (enable && !counting) begin
-                COUNT    <= 16'd1;
-                OVERFLOW <= 1'b0;
+                count    <= 16'd1;
+                overflow <= 1'b0;
             end else if (enable) begin
-                if (COUNT == 16'hffff) OVERFLOW <= 1'b1;
-                else                   COUNT    <= COUNT + 16'd1;
+                if (count == 16'hffff) overflow <= 1'b1;
+                else                   count    <= count + 16'd1;
             end
         end
+
+    // A conversion that gave up reads zero, whatever the counter holds.
+    assign COUNT    = NOOSC ? 16'd0 : count;
+    assign OVERFLOW = overflow & ~NOOSC;
 
 endmodule

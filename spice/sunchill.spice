@@ -9,7 +9,7 @@
 .subckt sunchill VDD VSS VREF CLK_REF RST_N START WINDOW3 WINDOW2 WINDOW1 WINDOW0
 + COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8
 + COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DONE OVERFLOW OSC
++ DONE OVERFLOW NOOSC OSC
 
 * relaxation oscillator
 xosc VDD VSS VREF OSC sunchill_osc
@@ -18,6 +18,6 @@ xosc VDD VSS VREF OSC sunchill_osc
 xctrl CLK_REF RST_N START WINDOW3 WINDOW2 WINDOW1 WINDOW0 OSC
 + COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8
 + COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DONE OVERFLOW VDD VSS sunchill_ctrl
++ DONE OVERFLOW NOOSC VDD VSS sunchill_ctrl
 
 .ends sunchill

@@ -6,7 +6,7 @@
 
 module sunchill_ctrl_cosim (
     input  [7:0]  in_bits,
-    output [17:0] out_bits
+    output [18:0] out_bits
 );
 
     sunchill_ctrl ctrl (
@@ -17,7 +17,8 @@ module sunchill_ctrl_cosim (
         .OSC      (in_bits[0]),
         .COUNT    (out_bits[15:0]),
         .DONE     (out_bits[16]),
-        .OVERFLOW (out_bits[17])
+        .OVERFLOW (out_bits[17]),
+        .NOOSC    (out_bits[18])
     );
 
 endmodule

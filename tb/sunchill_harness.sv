@@ -1,22 +1,36 @@
 // ----------------------------------------------------------------------------
-// sunchill_harness.sv : model, stimulus and checks for the logic bench
+// sunchill_harness.sv : model, stimulus and pin checks for the logic bench
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module sunchill_harness #(
-    parameter bit  FAST_OSC      = 1'b0,
-    parameter real TIME_LIMIT_NS = 2.0e9
+    parameter real I0_REF        = 10.0e-9,
+    parameter real TAU_FIXED     = 0.0,
+    parameter real T_PULSE       = 1.0e-6,
+    parameter real TIME_LIMIT_NS = 4.0e9
 );
 
+    // Pin specification of the conversion. The window is 2^max(WINDOW, 4)
+    // reference cycles. DONE rises at most 24 reference cycles plus 64 OSC
+    // periods after the window, counted from START or from the first OSC edge
+    // after START, whichever is later. An oscillator that never answers ends
+    // the conversion within 272 reference cycles, with NOOSC high and COUNT
+    // and OVERFLOW low. RST_N clears the outputs within 20 ns, with no clock.
     localparam real CLK_REF_HALF_NS = 15258.789;
     localparam real CLK_REF_NS      = 2.0 * CLK_REF_HALF_NS;
+    localparam int  WINDOW_MIN      = 4;
+    localparam int  LATENCY_CYCLES  = 24;
+    localparam int  LATENCY_PERIODS = 64;
+    localparam int  NOOSC_CYCLES    = 272;
+    localparam real RESET_SETTLE_NS = 20.0;
 
     // ------------------------------------------------------------------------
-    // Model and reference
+    // Model
     // ------------------------------------------------------------------------
 
     real         temp_c;
+    logic        EN;
     logic        CLK_REF;
     logic        RST_N;
     logic        START;
@@ -25,45 +39,21 @@ module sunchill_harness #(
     logic [15:0] COUNT;
     logic        DONE;
     logic        OVERFLOW;
+    logic        NOOSC;
 
-    // The fast instance gives a period near 4 ns, so a window of 64 cycles
-    // holds over 100,000 divided edges. Only the parameters that set the
-    // period are overridden.
-    if (FAST_OSC) begin : g_fast
-        sunchill_model #(
-            .I0_REF    (100.0e-6),
-            .TAU_FIXED (0.0),
-            .T_PULSE   (1.0e-9)
-        ) model (
-            .TEMP_C (temp_c), .CLK_REF (CLK_REF), .RST_N (RST_N), .START (START),
-            .WINDOW (WINDOW), .OSC (OSC), .COUNT (COUNT), .DONE (DONE),
-            .OVERFLOW (OVERFLOW)
-        );
-    end else begin : g_nominal
-        sunchill_model model (
-            .TEMP_C (temp_c), .CLK_REF (CLK_REF), .RST_N (RST_N), .START (START),
-            .WINDOW (WINDOW), .OSC (OSC), .COUNT (COUNT), .DONE (DONE),
-            .OVERFLOW (OVERFLOW)
-        );
-    end
-
-    conversion_reference reference (
-        .CLK_REF  (CLK_REF),
-        .RST_N    (RST_N),
-        .START    (START),
-        .WINDOW   (WINDOW),
-        .OSC      (OSC),
-        .count    (),
-        .done     (),
-        .overflow ()
+    sunchill_model #(
+        .I0_REF    (I0_REF),
+        .TAU_FIXED (TAU_FIXED),
+        .T_PULSE   (T_PULSE)
+    ) model (
+        .TEMP_C (temp_c), .EN (EN), .CLK_REF (CLK_REF), .RST_N (RST_N), .START (START),
+        .WINDOW (WINDOW), .OSC (OSC), .COUNT (COUNT), .DONE (DONE), .OVERFLOW (OVERFLOW),
+        .NOOSC (NOOSC)
     );
-
-    // ------------------------------------------------------------------------
-    // Clock and inputs
-    // ------------------------------------------------------------------------
 
     initial begin
         temp_c  = 27.0;
+        EN      = 1'b1;
         CLK_REF = 1'b0;
         RST_N   = 1'b0;
         START   = 1'b0;
@@ -77,60 +67,51 @@ module sunchill_harness #(
 
     int      errors;
     int      checks;
-    int      mismatches;
-    realtime dut_first_change;
-    realtime dut_last_change;
-    realtime ref_first_change;
-    realtime ref_last_change;
-    realtime dut_done_time;
-    realtime osc_last_rise;
-    realtime osc_period;
+    string   case_name;
+    realtime start_time;
+    realtime done_time;
+    realtime osc_first;
+    realtime osc_last;
+    int      osc_rises;
+    int      count_changes_after_done;
+
+    // The request to the oscillator domain is the one inner net that the
+    // bench reads, where the view names it (WINDOW_NET). Its last high
+    // interval before DONE is the window. The routed netlist need not keep the
+    // name, so there the window is judged from COUNT alone, to the cycle in
+    // the benches whose oscillator puts several counts in a reference cycle.
+    realtime request_rise;
+    realtime window_ns;
 
     initial begin
         errors     = 0;
         checks     = 0;
-        mismatches = 0;
-        osc_last_rise = -1.0;
-        osc_period    = -1.0;
+        done_time  = -1.0;
+        window_ns  = -1.0;
+        start_time = -1.0;
     end
 
-    always @(posedge OSC) begin
-        if (osc_last_rise >= 0.0) osc_period = $realtime - osc_last_rise;
-        osc_last_rise = $realtime;
-    end
+    always @(posedge DONE) done_time = $realtime;
 
-    always @(COUNT)
-        if (RST_N === 1'b1) begin
-            if (dut_first_change < 0.0) dut_first_change = $realtime;
-            dut_last_change = $realtime;
+`ifdef WINDOW_NET
+    always @(posedge `WINDOW_NET) request_rise = $realtime;
+    always @(negedge `WINDOW_NET)
+        if (RST_N === 1'b1 && request_rise > start_time) window_ns = $realtime - request_rise;
+`endif
+
+    always @(posedge OSC)
+        if (start_time >= 0.0 && $realtime > start_time) begin
+            if (osc_rises == 0) osc_first = $realtime;
+            osc_last = $realtime;
+            osc_rises++;
         end
 
-    always @(reference.count)
-        if (RST_N === 1'b1) begin
-            if (ref_first_change < 0.0) ref_first_change = $realtime;
-            ref_last_change = $realtime;
-        end
-
-    always @(posedge DONE) dut_done_time = $realtime;
-
-    // outputs against the reference just after every edge
-    always @(posedge CLK_REF or posedge OSC or RST_N) begin
-        #0.001;
-        if (COUNT !== reference.count || DONE !== reference.done
-                || OVERFLOW !== reference.overflow) begin
-            if (mismatches < 5)
-                $display("%t  mismatch: COUNT %0d DONE %b OVERFLOW %b, reference %0d %b %b",
-                         $realtime, COUNT, DONE, OVERFLOW, reference.count,
-                         reference.done, reference.overflow);
-            mismatches++;
-        end
-    end
+    always @(COUNT or OVERFLOW or NOOSC)
+        if (DONE === 1'b1 && RST_N === 1'b1) count_changes_after_done++;
 
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
-
-    string case_name;
 
     task automatic check(input string what, input bit passed);
         checks++;
@@ -150,8 +131,6 @@ module sunchill_harness #(
     end
 
     task automatic finish();
-        check("no divided OSC edge coincides with a CLK_REF edge",
-              reference.coincidences == 0);
         $display("bench_checks = %0d", checks);
         $display("bench_errors = %0d", errors);
         $finish;
@@ -167,16 +146,6 @@ module sunchill_harness #(
         #(delay_ns);
     endtask
 
-    task automatic begin_case(input string name);
-        case_name        = name;
-        mismatches       = 0;
-        dut_first_change = -1.0;
-        dut_last_change  = -1.0;
-        ref_first_change = -1.0;
-        ref_last_change  = -1.0;
-        dut_done_time    = -1.0;
-    endtask
-
     task automatic release_reset();
         after_falling_edge(4321.0);
         RST_N = 1'b1;
@@ -185,94 +154,165 @@ module sunchill_harness #(
 
     task automatic pulse_start();
         after_falling_edge(1234.0);
-        START = 1'b1;
+        START      = 1'b1;
+        start_time = $realtime;
+        osc_rises  = 0;
+        window_ns  = -1.0;
+        count_changes_after_done = 0;
         repeat (3) @(negedge CLK_REF);
         START = 1'b0;
     endtask
 
-    task automatic wait_done(input int window);
+    function automatic int window_cycles(input int window);
+        return 2 ** ((window < WINDOW_MIN) ? WINDOW_MIN : window);
+    endfunction
+
+    // Wait on the design's own DONE, giving up a little after the latency
+    // that the pins allow.
+    task automatic wait_done(input realtime limit_ns);
         realtime deadline;
-        deadline = $realtime + ((2.0 ** window) + 400.0) * CLK_REF_NS;
-        while (reference.done !== 1'b1 && $realtime < deadline) @(posedge CLK_REF);
+        deadline = start_time + limit_ns + 64.0 * CLK_REF_NS;
+        while (!(DONE === 1'b1 && done_time > start_time) && $realtime < deadline)
+            @(posedge CLK_REF);
         repeat (2) @(posedge CLK_REF);
     endtask
 
-    // Judge a finished conversion. The count must also lie within one of the
-    // window length times f/4, which holds for any window and needs no model
-    // of the control.
-    task automatic end_case(input int window);
-        real expected;
-        real window_ns;
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
 
-        check("reference conversion finished", reference.done === 1'b1);
-        check("DONE asserted", DONE === 1'b1);
-        check("DONE rises at the predicted CLK_REF edge",
-              dut_done_time == reference.done_time);
-        check("COUNT equals the reference", COUNT === reference.count);
-        check("OVERFLOW equals the reference", OVERFLOW === reference.overflow);
-        check("first count change at the predicted divided edge",
-              dut_first_change == ref_first_change);
-        check("last count change at the predicted divided edge",
-              dut_last_change == ref_last_change);
-        check("outputs follow the reference at every edge", mismatches == 0);
+    // One conversion judged from the pins. osc_delay_ns is how long after
+    // START the oscillator was held off.
+    task automatic judge(input int window, input realtime osc_delay_ns, input real period_ns);
+        int      cycles;
+        real     expected;
+        realtime latency;
+        realtime allowed;
 
-        window_ns = reference.close_time - reference.open_time;
-        expected  = window_ns / (4.0 * osc_period);
-        if (!reference.overflow)
-            check("COUNT within one of the window length times f/4",
-                  (COUNT - expected) <= 1.0 && (expected - COUNT) <= 1.0);
+        cycles   = window_cycles(window);
+        expected = cycles * CLK_REF_NS / (4.0 * period_ns);
+        latency  = done_time - start_time;
+        allowed  = osc_delay_ns + (cycles + LATENCY_CYCLES) * CLK_REF_NS
+                   + LATENCY_PERIODS * period_ns;
 
-        $display("%-28s  T %6.1f C  WINDOW %2d  window %5d cycles  COUNT %5d  reference %5d  f/4 estimate %10.2f  OVERFLOW %b",
-                 case_name, temp_c, window, reference.close_edge - reference.open_edge,
-                 COUNT, reference.count, expected, OVERFLOW);
+        check("DONE rose after START", DONE === 1'b1 && done_time > start_time);
+        check($sformatf("DONE latency %0.1f us within %0.1f us", latency / 1e3, allowed / 1e3),
+              latency <= allowed);
+        check("NOOSC low", NOOSC === 1'b0);
+`ifdef WINDOW_NET
+        check($sformatf("window of %0.3f cycles is %0d", window_ns / CLK_REF_NS, cycles),
+              window_ns > 0.0 && (window_ns / CLK_REF_NS - cycles) < 0.01
+              && (cycles - window_ns / CLK_REF_NS) < 0.01);
+`endif
+        if (expected > 65536.0) begin
+            check("OVERFLOW high when f/4 times the window exceeds full scale",
+                  OVERFLOW === 1'b1 && COUNT === 16'hffff);
+        end else if (expected < 65534.0) begin
+            check("OVERFLOW low below full scale", OVERFLOW === 1'b0);
+            check($sformatf("COUNT %0d within one of %0.2f", COUNT, expected),
+                  !$isunknown(COUNT) && (COUNT - expected) <= 1.0 && (expected - COUNT) <= 1.0);
+        end
+        check("outputs steady while DONE is high", count_changes_after_done == 0);
+
+        $display("%-36s  T %6.1f C  WINDOW %2d  window %5d cycles  COUNT %5d  f/4 x window %10.2f  OVERFLOW %b  latency %8.1f us",
+                 case_name, temp_c, window, cycles, COUNT, expected, OVERFLOW, latency / 1e3);
     endtask
+
+    // The nominal period of the running oscillator, from its edges in the
+    // conversion.
+    function automatic real measured_period();
+        return (osc_rises > 1) ? (osc_last - osc_first) / (osc_rises - 1) : -1.0;
+    endfunction
 
     task automatic convert(input string name, input real temperature, input int window);
-        temp_c = temperature;
-        WINDOW = window;
-        begin_case(name);
+        case_name = name;
+        temp_c    = temperature;
+        WINDOW    = window;
         pulse_start();
-        wait_done(window);
-        end_case(window);
+        wait_done((window_cycles(window) + LATENCY_CYCLES) * CLK_REF_NS
+                  + LATENCY_PERIODS * model.period(temperature + 273.15) * 1e9);
+        check("oscillator ran", measured_period() > 0.0);
+        judge(window, 0.0, measured_period());
     endtask
 
-    // A second START after the given number of CLK_REF cycles. The control
-    // must see it in the given phase, or the case does not test what it names.
+    // The oscillator held off from before START until osc_delay_ns after it.
+    task automatic convert_late(input string name, input real temperature, input int window,
+                                input realtime osc_delay_ns);
+        real period_ns;
+        case_name = name;
+        temp_c    = temperature;
+        WINDOW    = window;
+        period_ns = model.period(temperature + 273.15) * 1e9;
+        after_falling_edge(100.0);
+        EN = 1'b0;
+        repeat (2) @(posedge CLK_REF);
+        fork
+            pulse_start();
+            begin
+                #(osc_delay_ns + 1234.0);
+                EN = 1'b1;
+            end
+        join
+        wait_done(osc_delay_ns + period_ns + (window_cycles(window) + LATENCY_CYCLES) * CLK_REF_NS
+                  + LATENCY_PERIODS * period_ns);
+        check("oscillator ran", measured_period() > 0.0);
+        judge(window, osc_delay_ns + period_ns, measured_period());
+    endtask
+
+    // No oscillator at all during the conversion.
+    task automatic convert_without_oscillator(input string name, input int window);
+        realtime latency;
+        case_name = name;
+        WINDOW    = window;
+        after_falling_edge(100.0);
+        EN = 1'b0;
+        pulse_start();
+        wait_done(NOOSC_CYCLES * CLK_REF_NS);
+        latency = done_time - start_time;
+        check("DONE rose after START", DONE === 1'b1 && done_time > start_time);
+        check($sformatf("DONE latency %0.1f us within %0d cycles", latency / 1e3, NOOSC_CYCLES),
+              latency <= NOOSC_CYCLES * CLK_REF_NS);
+        check("NOOSC high", NOOSC === 1'b1);
+        check("COUNT zero", COUNT === 16'd0);
+        check("OVERFLOW low", OVERFLOW === 1'b0);
+        check("no OSC edge", osc_rises == 0);
+        $display("%-36s  WINDOW %2d  COUNT %5d  NOOSC %b  latency %8.1f us",
+                 case_name, window, COUNT, NOOSC, latency / 1e3);
+        EN = 1'b1;
+        repeat (8) @(posedge CLK_REF);
+    endtask
+
+    // A second START the given number of CLK_REF cycles after the first. The
+    // conversion that follows is judged from the second START.
     task automatic restart(input string name, input real temperature, input int window,
-                           input int delay_cycles, input string phase);
-        temp_c = temperature;
-        WINDOW = window;
-        begin_case(name);
+                           input int delay_cycles);
+        case_name = name;
+        temp_c    = temperature;
+        WINDOW    = window;
         pulse_start();
-        repeat (delay_cycles - 4) @(negedge CLK_REF);
-        begin_case(name);
-        pulse_start();
-        wait_done(window);
-        check($sformatf("second START seen in %s, not %s", phase, reference.start_seen_in),
-              reference.start_seen_in == phase);
-        end_case(window);
+        repeat (delay_cycles - 3) @(negedge CLK_REF);
+        convert(name, temperature, window);
     endtask
 
     // RST_N asserted the given number of cycles into a conversion, then a
     // clean conversion.
     task automatic reset_during(input string name, input real temperature, input int window,
                                 input int delay_cycles);
-        temp_c = temperature;
-        WINDOW = window;
-        begin_case(name);
+        case_name = name;
+        temp_c    = temperature;
+        WINDOW    = window;
         pulse_start();
-        repeat (delay_cycles - 4) @(negedge CLK_REF);
+        repeat (delay_cycles - 3) @(negedge CLK_REF);
         #(7777.0);
         RST_N = 1'b0;
-        #1.0;
-        check("outputs cleared at once by RST_N",
-              COUNT === 16'd0 && DONE === 1'b0 && OVERFLOW === 1'b0);
+        #(RESET_SETTLE_NS);
+        check("outputs cleared by RST_N without a clock edge",
+              COUNT === 16'd0 && DONE === 1'b0 && OVERFLOW === 1'b0 && NOOSC === 1'b0);
         repeat (3) @(posedge CLK_REF);
         release_reset();
-        repeat (200) @(posedge CLK_REF);
+        repeat (300) @(posedge CLK_REF);
         check("idle after reset, no count and no DONE",
-              COUNT === 16'd0 && DONE === 1'b0 && OVERFLOW === 1'b0);
-        check("outputs follow the reference through reset", mismatches == 0);
+              COUNT === 16'd0 && DONE === 1'b0 && OVERFLOW === 1'b0 && NOOSC === 1'b0);
         convert({name, ", after"}, temperature, window);
     endtask
 

@@ -1,37 +1,31 @@
 // ----------------------------------------------------------------------------
-// sunchill_overflow_tb.sv : logic bench, saturation with a fast oscillator
+// sunchill_overflow_tb.sv : logic bench, exact windows and saturation
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module sunchill_overflow_tb;
 
-    sunchill_harness #(.FAST_OSC (1'b1), .TIME_LIMIT_NS (5.0e7)) harness ();
+    // A period near 43 ns puts about 180 counts in each reference cycle, so
+    // COUNT alone gives the window's length to the cycle.
+    sunchill_harness #(.I0_REF (10.0e-6), .TAU_FIXED (0.0), .T_PULSE (5.0e-9),
+                       .TIME_LIMIT_NS (2.0e8)) harness ();
 
     initial begin
         harness.release_reset();
 
-        harness.convert("fast, below saturation", 27.0, 3);
-        check_overflow(1'b0);
+        for (int window = 0; window < 9; window++)
+            harness.convert($sformatf("fast, window %0d", window), 27.0, window);
 
-        harness.convert("fast, saturated", 27.0, 6);
-        check_overflow(1'b1);
+        harness.convert("fast, saturated", 27.0, 9);
         harness.check("COUNT held at full scale", harness.COUNT === 16'hffff);
 
         // a new conversion clears OVERFLOW
         harness.convert("fast, after saturation", 27.0, 2);
-        check_overflow(1'b0);
-
-        harness.restart("fast, restart when saturated", 27.0, 6, 50, "OPEN, ack 1");
-        check_overflow(1'b1);
+        harness.restart("fast, restart when saturated", 27.0, 9, 450);
+        harness.convert("fast, window 4 after restart", 27.0, 4);
 
         harness.finish();
     end
-
-    // The bench itself must reach saturation, or the case proves nothing.
-    task automatic check_overflow(input bit expected);
-        harness.check($sformatf("reference OVERFLOW is %b", expected),
-                      harness.reference.overflow === expected);
-    endtask
 
 endmodule

@@ -9,6 +9,7 @@ module sunchill_reset_tb;
     localparam real CLK_REF_HALF_NS = 15258.789;
     localparam real OSC_HALF_NS     = 21617.0;
     localparam real TIME_LIMIT_NS   = 2.0e7;
+    localparam real RESET_SETTLE_NS = 20.0;
 
     // ------------------------------------------------------------------------
     // Control alone and inside the model
@@ -21,14 +22,17 @@ module sunchill_reset_tb;
     logic        START    = 1'bx;
     logic [3:0]  WINDOW   = 4'bxxxx;
     logic        OSC      = 1'bx;
+    logic        EN       = 1'bx;
     real         temp_c   = 27.0;
 
     logic [15:0] ctrl_count;
     logic        ctrl_done;
     logic        ctrl_overflow;
+    logic        ctrl_noosc;
     logic [15:0] model_count;
     logic        model_done;
     logic        model_overflow;
+    logic        model_noosc;
     logic        model_osc;
 
     sunchill_ctrl ctrl (
@@ -39,11 +43,13 @@ module sunchill_reset_tb;
         .OSC      (OSC),
         .COUNT    (ctrl_count),
         .DONE     (ctrl_done),
-        .OVERFLOW (ctrl_overflow)
+        .OVERFLOW (ctrl_overflow),
+        .NOOSC    (ctrl_noosc)
     );
 
     sunchill_model model (
         .TEMP_C   (temp_c),
+        .EN       (EN),
         .CLK_REF  (CLK_REF),
         .RST_N    (RST_N),
         .START    (START),
@@ -51,7 +57,8 @@ module sunchill_reset_tb;
         .OSC      (model_osc),
         .COUNT    (model_count),
         .DONE     (model_done),
-        .OVERFLOW (model_overflow)
+        .OVERFLOW (model_overflow),
+        .NOOSC    (model_noosc)
     );
 
     // ------------------------------------------------------------------------
@@ -63,9 +70,9 @@ module sunchill_reset_tb;
     bit  judging  = 1'b0;
     int  dones    = 0;
 
-    logic [37:0] outputs;
-    assign outputs = {ctrl_count, ctrl_done, ctrl_overflow,
-                      model_count, model_done, model_overflow, model_osc};
+    logic [39:0] outputs;
+    assign outputs = {ctrl_count, ctrl_done, ctrl_overflow, ctrl_noosc,
+                      model_count, model_done, model_overflow, model_noosc, model_osc};
 
     task automatic sample();
         samples++;
@@ -92,9 +99,10 @@ module sunchill_reset_tb;
         // unknown everywhere, clocks included
         #100000.0;
 
-        // reset asserted with every other input still unknown
+        // Reset asserted with every other input still unknown. The routed
+        // netlist's unit delays take a few gate delays to clear the outputs.
         RST_N = 1'b0;
-        #1.0;
+        #(RESET_SETTLE_NS);
         judging = 1'b1;
         sample();
         #100000.0;
@@ -121,6 +129,7 @@ module sunchill_reset_tb;
         @(negedge CLK_REF);
         START  = 1'b0;
         WINDOW = 4'd3;
+        EN     = 1'b1;
         #3000.0;
         RST_N = 1'b1;
         repeat (100) @(posedge CLK_REF);

@@ -6,32 +6,43 @@
 
 module sunchill_tb;
 
-    sunchill_harness #(.FAST_OSC (1'b0), .TIME_LIMIT_NS (2.0e9)) harness ();
+    sunchill_harness #(.TIME_LIMIT_NS (5.0e9)) harness ();
 
-    real temperatures [4] = '{-40.0, 0.0, 27.0, 40.0};
-    int  windows      [4] = '{0, 1, 3, 6};
+    real temperatures [3] = '{-40.0, 0.0, 40.0};
+    int  windows      [3] = '{0, 3, 6};
+    int  delays       [13] = '{6, 9, 13, 18, 24, 31, 40, 52, 66, 80, 95, 110, 125};
 
     initial begin
         harness.release_reset();
 
-        // temperature and window grid
+        // every window at 27 C
+        for (int window = 0; window < 16; window++)
+            harness.convert($sformatf("window %0d", window), 27.0, window);
+
+        // temperature grid
         foreach (temperatures[i])
             foreach (windows[j])
-                harness.convert($sformatf("grid %0.0f C, window %0d", temperatures[i], windows[j]),
+                harness.convert($sformatf("%0.0f C, window %0d", temperatures[i], windows[j]),
                                 temperatures[i], windows[j]);
 
-        // product window, 1 s
-        harness.convert("product window", 27.0, 15);
+        // oscillator starting after START, and none at all
+        harness.convert_late("oscillator 0.5 ms late", 27.0, 6, 0.5e6);
+        harness.convert_late("oscillator 1.0 ms late", 27.0, 6, 1.0e6);
+        harness.convert_late("oscillator 2.5 ms late", 27.0, 6, 2.5e6);
+        harness.convert_late("oscillator 2.5 ms late, window 0", -40.0, 0, 2.5e6);
+        harness.convert_without_oscillator("no oscillator", 6);
+        harness.convert("after no oscillator", 27.0, 6);
+        harness.convert_without_oscillator("no oscillator, window 15", 15);
+        harness.convert("after no oscillator", 27.0, 3);
 
-        // restarts before and after the acknowledge
-        harness.restart("restart before acknowledge", 27.0, 6, 9, "OPEN, ack 0");
-        harness.restart("restart before acknowledge", -40.0, 6, 5, "OPEN, ack 0");
-        harness.restart("restart in the window", 27.0, 6, 40, "OPEN, ack 1");
-        harness.restart("restart while closing", 40.0, 3, 20, "CLOSING, ack 1");
+        // START again during a conversion
+        foreach (delays[i])
+            harness.restart($sformatf("restart after %0d cycles", delays[i]), 27.0, 6, delays[i]);
+        harness.restart("restart after 20 cycles, window 0", -40.0, 0, 20);
 
-        // reset while counting and while flushing
-        harness.reset_during("reset while counting", 0.0, 6, 40);
-        harness.reset_during("reset before acknowledge", 27.0, 6, 6);
+        // reset while counting and while waiting for the acknowledge
+        harness.reset_during("reset while counting", 0.0, 6, 60);
+        harness.reset_during("reset before acknowledge", 27.0, 6, 8);
 
         harness.finish();
     end
