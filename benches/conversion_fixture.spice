@@ -45,12 +45,13 @@ rwin0 win0_source window0 1k
 xdut vdd 0 vref clk_ref rst_n start window3 window2 window1 window0
 +    count15 count14 count13 count12 count11 count10 count9 count8
 +    count7 count6 count5 count4 count3 count2 count1 count0
-+    done overflow osc sunchill
++    done overflow noosc osc sunchill
 
 * loads of the next stage
 cosc  osc       0 5f
 cdone done      0 5f
 covf  overflow  0 5f
+cnoosc noosc    0 5f
 c15 count15 0 5f
 c14 count14 0 5f
 c13 count13 0 5f

@@ -81,6 +81,27 @@ def main():
         counts[cell] = counts.get(cell, 0) + 1
         lines.append(f"{instance} {' '.join(nets)} {cell}")
 
+    # SPICE node names ignore case, so an inner net such as count[0] would
+    # merge with the port COUNT0. Inner nets that clash are renamed.
+    ports = {port.lower() for port in PORTS}
+    clashes = {}
+    for line in lines:
+        for net in line.split()[1:-1]:
+            if net.lower() in ports and net not in PORTS:
+                clashes[net] = f"{net}_inner"
+    taken = {net.lower() for line in lines for net in line.split()[1:-1]}
+    for net, renamed in clashes.items():
+        if renamed.lower() in taken:
+            fail(f"cannot rename {net}, since {renamed} is taken")
+    lines = [" ".join([words[0]] + [clashes.get(net, net) for net in words[1:-1]] + [words[-1]])
+             for words in (line.split() for line in lines)]
+    inner = {}
+    for net in {net for line in lines for net in line.split()[1:-1]}:
+        inner.setdefault(net.lower(), []).append(net)
+    merged = [names for names in inner.values() if len(names) > 1]
+    if merged:
+        fail(f"nets that differ only in case: {merged}")
+
     used = {net for line in lines for net in line.split()[1:-1]}
     missing = [port for port in PORTS if port not in used]
     if missing:
@@ -109,6 +130,7 @@ def main():
         f"* {DESIGN} gate-level netlist on sky130_fd_sc_hd cells",
         f"* typed out by flow/netlist_spice.py from the routed Verilog netlist",
         f"* {sum(counts.values())} cells, {devices} MOSFETs, {dropped} fill and tap cells dropped",
+        f"* {len(clashes)} inner nets renamed with _inner, whose names differ from a port only in case",
         "",
         f".subckt {DESIGN} " + " ".join(PORTS),
     ]
