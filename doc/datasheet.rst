@@ -80,7 +80,8 @@ between VSS and VDD.
    * - RST_N
      - input
      - VDD
-     - reset, asserted low at once, released on CLK_REF and on OSC
+     - reset, asserted low without a clock (outputs low within 20 ns),
+       released on CLK_REF and on OSC
    * - START
      - input
      - VDD
@@ -88,11 +89,13 @@ between VSS and VDD.
    * - WINDOW[3:0]
      - input
      - VDD
-     - window of 2^WINDOW CLK_REF cycles, 15 in use (1 s)
+     - window of 2^W CLK_REF cycles, W = max(WINDOW, 4), 15 in use (1 s);
+       held from START to DONE
    * - COUNT[15:0]
      - output
      - VDD
-     - divided oscillator edges in the window, saturating at 65,535
+     - divided oscillator edges in the window, saturating at 65,535; zero
+       while NOOSC is high
    * - DONE
      - output
      - VDD
@@ -101,6 +104,11 @@ between VSS and VDD.
      - output
      - VDD
      - high with DONE where COUNT saturated
+   * - NOOSC
+     - output
+     - VDD
+     - high with DONE where the oscillator never answered, low from the next
+       START
    * - OSC
      - output
      - VDD
@@ -109,20 +117,47 @@ between VSS and VDD.
 3. Conversion timing
 ====================
 
-A conversion follows the steps below. START passes a two-flop synchroniser on
-CLK_REF, and its rising edge opens the window. The window crosses into the
-divided oscillator domain through two flops, the first divided edge in the
-window restarts the counter at one, and every later one counts. The
-counting state returns to the reference domain through two flops, and the
-window closes after 2^WINDOW rising CLK_REF edges once counting has been
-acknowledged. DONE rises two CLK_REF cycles after the counting state has
-fallen again, and COUNT is stable from then until the next START. Both
-window edges are delayed by the same synchroniser latency, so COUNT is the
-number of divided edges in a window of 2^WINDOW reference periods to within
-one count. A window is exact from WINDOW = 6, because the acknowledge takes
-up to three divided periods and three CLK_REF cycles, about 42 cycles at the
-10 kHz floor of the start-up row. A START during a conversion restarts it
-after the running window has been acknowledged.
+START passes a two-flop synchroniser on CLK_REF. The control then raises its
+request to the divided oscillator domain and waits until that domain answers
+through a two-flop synchroniser each way, which shows that the oscillator
+runs. It withdraws the request, waits for the answer to fall, and opens the
+window for exactly 2^W CLK_REF cycles, W = max(WINDOW, 4). The window ends on
+its last cycle whatever the oscillator domain does. The window crosses into
+the divided oscillator domain through two flops, the first divided edge in
+the window restarts the counter at one, and every later one counts. DONE
+rises once the counting state has followed the end of the window back into
+the reference domain, and COUNT is stable from then until the next START.
+Both window edges pass the same synchroniser, so COUNT is the number of
+divided edges in a window of 2^W reference periods to within one count.
+
+Windows below 16 cycles are raised to 16 (488 us), because a shorter window
+can fall between two divided edges at the 10 kHz end of the counter range and
+never be seen. Each wait for the oscillator domain gives up after 256 CLK_REF
+cycles. The conversion then ends with DONE and NOOSC high and COUNT and
+OVERFLOW low. A START during a conversion begins a new one, and the request
+never changes before the answer has followed it, so the counter always
+restarts at one.
+
+The timing that the pins guarantee is given below, with Tref the CLK_REF
+period and Tosc the oscillator period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Window
+     - exactly 2^W·Tref, W = max(WINDOW, 4)
+   * - COUNT
+     - within one of 2^W·Tref/(4·Tosc), or 65,535 with OVERFLOW
+   * - DONE after START
+     - at most (2^W + 24)·Tref + 64·Tosc, counted from START or from the
+       first OSC edge after START, whichever is later
+   * - DONE and NOOSC without an oscillator
+     - at most 272·Tref after START
+   * - Outputs after RST_N falls
+     - low within 20 ns, with no clock edge
 
 The timing of the whole conversion that the whole bench runs is given below
 at each corner, from the CI run at commit fe9b108 (extracted core, control

@@ -515,9 +515,9 @@ samples of the first cut gave for the frequency at 27 C.
 3. Failures met in the conversion control
 =========================================
 
-The logic bench runs sunchill_ctrl inside the real-number model in Icarus and
-predicts every change of COUNT, DONE and OVERFLOW to the edge. The failure
-below was met on it.
+The logic bench runs sunchill_ctrl inside the real-number model in Icarus.
+Its first form predicted every change of COUNT, DONE and OVERFLOW to the edge
+from a copy of the control's latencies, and the failure below was met on it.
 
 .. list-table::
    :header-rows: 1
@@ -541,15 +541,102 @@ below was met on it.
        acknowledge arrives, then closes it and waits for the acknowledge to
        fall as before, so the counter always restarts at one.
 
-The window is 2^WINDOW CLK_REF cycles only when counting is acknowledged
-within it. The acknowledge takes up to three divided OSC periods and three
-CLK_REF cycles, which is 24 cycles at -40 C on the model and about 42 cycles
-at the 10 kHz floor of the start-up row. A shorter window stays open until the
-first rising CLK_REF edge after the acknowledge at which bit WINDOW of the
-divider is high, so the benches on the model read 15 to 24 cycles for WINDOW
-from 0 to 3. The count still agrees with the length of the window that was
-open, within one. The window is exact from WINDOW = 6, which the benches use,
-and at 15 in product use.
+3.1 Exact window and a dead oscillator
+--------------------------------------
+
+The first control closed its window on the first rising CLK_REF edge at which
+bit WINDOW of the divider was high and counting had been acknowledged. A late
+acknowledge therefore lengthened the window without a flag, and the logic
+bench did not see it, because its reference copied the control's latencies
+and judged the window against itself. The second control and its bench were
+built from the failures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Windows of 15 to 24 CLK_REF cycles for WINDOW from 0 to 3 on the model,
+       and COUNT 9, 6 and 3 against 11.30 with OSC starting 0.5, 1.0 and
+       2.5 ms after START at WINDOW = 6, with DONE high and OVERFLOW low.
+     - The end of the window waited for the acknowledge, and the window
+       opened whether or not the oscillator domain was alive.
+     - The control first raises its request to the oscillator domain and
+       waits for the acknowledge (probe), withdraws it and waits for the
+       acknowledge to fall (flush), and only then opens the window. The
+       window ends on the 2^W-th rising edge, W = max(WINDOW, 4), whatever
+       the acknowledge does. The request changes only once the acknowledge
+       has followed it, except at the end of the window.
+   * - With no oscillator the first control never raised DONE.
+     - Nothing bounded the waits for the acknowledge.
+     - The window's ripple counter also times each wait. After 256 CLK_REF
+       cycles (7.8 ms) without an answer the conversion ends with DONE and
+       NOOSC high, and COUNT and OVERFLOW read zero while NOOSC is high.
+   * - A window of one CLK_REF cycle (30.5 us) can fall between two divided
+       edges of the oscillator (400 us at the 10 kHz floor of the counter
+       range) and never be seen.
+     - The oscillator domain samples the request only on divided edges.
+     - WINDOW below 4 is raised to 4, a window of 488 us, longer than one
+       divided period anywhere in the counter range.
+   * - Run on the routed netlist, the bench read unknown outputs and outputs
+       not yet cleared 1 ns after RST_N fell.
+     - The kit's cell models with a unit delay take a few gate delays to
+       carry RST_N through the reset synchronisers.
+     - The pins allow 20 ns, with no clock edge, and the bench judges the
+       outputs then.
+   * - The count_enable slip (counter enabled by the request itself) left
+       every count and window of the bench unchanged.
+     - In zero-delay simulation both ends of the count move by the same two
+       divided edges.
+     - The logic bench also checks the crossings of the routed netlist
+       (sunchill/crossings.py): a flop that reads the other domain must read
+       one flop through buffers only and feed only the data pin of one flop
+       of its own domain. The slip gives 18 crossing errors.
+
+The logic bench (benches/logic.py) takes its expectations from the pins: a
+window of exactly 2^W reference cycles, COUNT within one of f/4 times that
+window, DONE at most 24 reference cycles plus 64 OSC periods after the window,
+counted from START or from the first OSC edge after START, and NOOSC with
+COUNT zero within 272 cycles when no oscillator runs. It waits on the
+design's own DONE with a time-out. On the RTL the window is read from the
+request net. The routed netlist need not keep that name, so there the window
+is judged from COUNT alone, to the cycle with oscillators of about 43 ns and
+2 us (180 and 4 counts a reference cycle) for WINDOW 0 to 14. At WINDOW = 15
+the 16-bit count resolves the window only to about six cycles on the routed
+netlist. The benches run the nominal oscillator at -40, 0, 27 and +40 C,
+every WINDOW from 0 to 15, oscillators starting 0.5, 1.0 and 2.5 ms after
+START, no oscillator, fourteen restarts from 6 to 125 cycles after START,
+reset during a conversion, both ends of the counter range (10 kHz and
+200 kHz) and saturation.
+
+The runs below were made outside CI while the control was built, with
+benches/logic.py on the RTL and on a routed netlist of the same RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Run
+     - Result
+   * - The first control (commit 205468f, with a NOOSC pin tied low) against
+       the new bench, RTL only
+     - 36 errors: windows of 3 to 97 cycles where 16 or 64 were due, late
+       oscillators short by up to 8 counts, and no DONE without an oscillator
+   * - The second control, RTL and routed netlist
+     - 0 errors, 0 unknown outputs, 0 crossing errors
+   * - The count_enable slip applied and the flow run again
+     - 0 errors in every bench, 18 crossing errors
+   * - The request synchronised by three flops in place of two
+       (tests/cases/three_flop_window_sync.patch), RTL and routed netlist
+     - 0 errors, 0 crossing errors, once the DONE latency allowance was
+       stated for any synchroniser depth (below)
+
+The first allowance, 16 cycles and 40 OSC periods, was the two-flop control's
+own worst case, so the three-flop variant failed it by up to 0.3 ms. The
+allowance in the pins is therefore 24 cycles and 64 OSC periods, which holds a
+synchroniser of three flops each way.
 
 4. Failures met in the flow of the control
 ==========================================
@@ -604,6 +691,14 @@ were met in the first runs, each with its cause and fix.
        asynchronous to CLK_REF.
      - Hold repair added one dlygate4sd3_1 on ref_rst_n. The control inputs
        keep their bound from the input delay and have no hold check.
+   * - With the second control, removal of ref_rst_n at DONE and NOOSC
+       failed by 0.05 ns at the slow corner after routing, while repair after
+       CTS had found no hold violation.
+     - Repair works on placement parasitics with a 0.05 ns margin, and the
+       routed extraction at the slow corner took about 0.1 ns more from these
+       paths.
+     - HOLD_SLACK_MARGIN is 0.3 ns. Repair then found 19 endpoints and added
+       7 hold buffers, and the routed hold slack is 0.171 ns.
 
 The results of the first cut are given below.
 
@@ -1133,3 +1228,171 @@ only, so they had no figure at the crossings.
      - 11
      - 11.01
      - 3.09 ms
+
+6.3 Power by replay
+-------------------
+
+The power rows are measured in two transistor-level runs at tt that join at
+OSC (architecture, Section 5.1). The whole bench first converts with the
+control through d_cosim, which gives the analog loop's supply power. The
+control's standard cells then run alone as transistors under gear, on a PWL
+replay of that conversion's OSC. Every MOSFET of the kit's cells is given
+AD = AS = 0.29 um times W and PD = PS = 2(W + 0.29 um) by flow/cell_areas.py,
+since the kit's netlist has none. Each replayed edge is a straight ramp
+centred on a mid-supply crossing of the d_cosim OSC, with the median 10% to
+90% time of that run's OSC edges, and drives the OSC pin through 100 Ohm. OSC
+is held low during the supply ramp, where the loop's pulses do not reach the
+supply. CLK_REF, RST_N and START are PULSE and PWL sources with 1 ns ramps
+centred on the fixture's mid-supply crossings, and every output carries 5 fF.
+The replay must reach the d_cosim COUNT and OVERFLOW exactly and raise DONE
+within a quarter CLK_REF period of the d_cosim DONE. Only then is power_uw
+printed, as the sum of the loop's supply power, the control's supply power
+and the power that the replayed OSC delivers into the control's OSC pin, each
+averaged from START to the d_cosim DONE.
+
+The replay was built from the attempts below. Each replayed the same d_cosim
+conversion at tt (DONE 3.0899 ms, COUNT 11) of the extracted core with the
+other analog blocks from their schematics, under gear with vntol 1e-6, KLU and
+a largest step of 500 ns, up to three runs at once on one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Clock sources and tolerances
+     - CPU time
+     - Result
+   * - the fixture's tanh edges (10 ns), reltol 1e-3, abstol 1e-12
+     - 365 s
+     - The OSC domain counted right (osc_div0 toggled on every OSC rise after
+       release). The step crossed whole CLK_REF edges, ref_reset_sync1 never
+       rose after RST_N, and DONE rose at 2.80 ms, 0.29 ms before the d_cosim
+       DONE.
+   * - PULSE and PWL with the fixture's 10 ns edges (12.5 ns ramps), reltol
+       1e-3, abstol 1e-12
+     - 423 s
+     - DONE never rose, because start_sync0 never took START. At each CLK_REF
+       rise one step of 2.5 ns inside the ramp crossed the edge of the clock
+       inverter inside dfrtp_1, and the master latch node (a_543_47) went from
+       0 to 1.81 V with D high, while the node between its series pfets
+       (a_651_413) stood at 1.95 V.
+   * - PULSE and PWL with 1 ns ramps, reltol 1e-3, abstol 1e-12
+     - 532 s
+     - DONE 3.0899 ms, COUNT 11, control 22.23 nW.
+   * - as above with abstol 1e-13
+     - 533 s
+     - The same, control 22.23 nW.
+   * - as above with a largest step of 200 ns
+     - 681 s
+     - The same, control 22.30 nW.
+   * - as above with reltol 5e-4
+     - 633 s
+     - The same, control 21.94 nW.
+   * - as above with reltol 1e-4
+     - 1,016 s
+     - The same, control 21.73 nW.
+
+The bench keeps 1 ns ramps with reltol 5e-4 and abstol 1e-13, the tightest
+setting that keeps the replay near 10 CPU-minutes (580 to 670 s in the four
+runs at tt with it). Reltol 1e-4 moved the control's power by 1% for 60% more
+CPU time.
+
+The whole bench then ran at tt with these settings (`signoff sim
+signoff/sunchill.toml whole --corner tt`, on the routed control of commit
+205468f, with the extracted core and the other analog blocks from their
+schematics). The replayed OSC edges took 0.27 ns rising and 0.16 ns falling.
+The two runs compare as the table below gives. An earlier run of the same
+deck gave the same figures in 31 s and 590 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - d_cosim conversion
+     - Replay
+   * - DONE
+     - 3.0899 ms
+     - 3.0899 ms, 3.7 ns earlier
+   * - COUNT
+     - 11 (11.01 expected)
+     - 11
+   * - OVERFLOW
+     - 0
+     - 0
+   * - CPU time
+     - 25 s
+     - 666 s
+
+The power from START to the d_cosim DONE in the same run is given below.
+power_uw meets power_tt (0.5 uW) and the stretch row power_stretch (0.25 uW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Figure
+     - Power
+   * - analog loop, d_cosim run
+     - power_loop_uw
+     - 0.1378 uW
+   * - control, replay
+     - power_ctrl_uw
+     - 0.0220 uW
+   * - OSC pin, replay
+     - power_osc_pin_uw
+     - 0.00005 uW
+   * - whole circuit
+     - power_uw
+     - 0.1598 uW
+
+In these runs the OSC pin figure was the pin's voltage times its current. A
+capacitive pin returns on the falling edge what it took on the rising one, so
+that figure nets to 0.05 nW over whole cycles. A run of the same replay to
+0.45 ms put 7.2 fC into the pin on each rising edge, so the one-shot draws
+about 0.29 nW from VDD for it. The bench therefore prints VDD times the charge
+drawn on rising edges as power_osc_pin_uw, which is what the one-shot's supply
+delivers. Either is below 0.2% of power_uw.
+
+The conversion with the cells clocked by the loop itself (cells_done,
+cells_count_error) stays a listed miss. With the area cells the same deck ran
+for 1,280 s at tt against 319 s on the kit's netlist, and gave no DONE by
+4.4 ms with COUNT 8. It therefore keeps the kit's netlist and its cost (326 s
+in the run above, DONE 0.92 ms, before the window can close, COUNT 0).
+
+`signoff sim benches/conversion_corners.toml whole_replay --corner
+tt,ss_cold,ff_hot -j 3` ran the d_cosim conversion and its replay at the three
+corners, three runs at once in 10 min 42 s of wall time, with the same
+settings and netlists. Every replay met its rows, as the table below gives.
+The replayed OSC edges took 0.55 ns rising and 0.22 ns falling at ss_cold, and
+0.21 ns and 0.13 ns at ff_hot. Only the tt power judges a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 18 14 18
+
+   * - Corner
+     - d_cosim COUNT
+     - d_cosim DONE
+     - Replay COUNT and DONE
+     - Replay CPU time
+     - power_uw (loop, control)
+   * - tt
+     - 11 (11.01 expected)
+     - 3.090 ms
+     - 11, 3.7 ns earlier
+     - 580 s
+     - 0.160 uW (0.138, 0.022)
+   * - ss_cold
+     - 7 (7.25 expected)
+     - 3.212 ms
+     - 7, 4.2 ns earlier
+     - 465 s
+     - 0.100 uW (0.083, 0.017)
+   * - ff_hot
+     - 14 (14.58 expected)
+     - 2.937 ms
+     - 14, 4.2 ns earlier
+     - 603 s
+     - 0.217 uW (0.179, 0.038)

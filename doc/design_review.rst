@@ -266,4 +266,78 @@ column names the test or run that covers it.
        latency, and checks the first and last divided edge at which COUNT
        moves.
      - fault count_enable against logic_bench (128 errors in the CI run, 0
-       without the patch).
+       without the patch). Superseded by CR-2 in Section 4, since that
+       reference copied the control's latencies.
+
+4. Review of the drawn core, the control and the whole conversion
+=================================================================
+
+The landed design was reviewed again by reading and by runs outside CI. The
+findings on the control, its bench, the power rows and the CPU budget are
+given below with their fixes and the runs that cover them. CR-3, CR-4, CR-5,
+CR-7 and CR-8 concern the model, the core's start-up, the supply sensitivity
+and the on-chip reference, and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CR-1
+     - serious
+     - The window closed only once counting was acknowledged, so a late
+       acknowledge lengthened it without a flag: 15 to 24 cycles for WINDOW
+       0 to 3, and COUNT 8, 5, 3 and 3 against 11 with OSC starting 0.5 to
+       2.5 ms after START.
+     - The control proves the oscillator domain alive (request answered,
+       withdrawn and answered again) before it opens the window, and the
+       window ends on its 2^W-th cycle whatever the answer does. Each wait
+       gives up after 256 CLK_REF cycles with DONE and NOOSC high and COUNT
+       zero. WINDOW below 4 is raised to 4, as the pin tables state.
+     - logic bench on the RTL and the routed netlist: every WINDOW from 0 to
+       15, oscillators 0.5, 1.0 and 2.5 ms late, no oscillator, restarts,
+       both ends of the counter range (logic_bench, 0 errors). The first
+       control gave 36 errors on the same bench (design notes, Section 3.1).
+   * - CR-2
+     - serious
+     - The logic bench's reference copied the control's latencies and judged
+       the window against itself, and the harness moved on when the
+       reference finished, so CR-1 passed. count_enable was caught only on
+       edge timing, and a valid three-flop synchroniser would fail.
+     - Expectations come from the pins: window exactly 2^W cycles (request
+       net on the RTL, COUNT to the cycle with fast oscillators on both
+       views), COUNT within one of f/4 times the window, DONE within
+       (2^W + 24)·Tref + 64·Tosc, waiting on the design's DONE with a
+       time-out. The benches also run on the routed netlist with the kit's
+       cell models, and a crossing check of the routed netlist
+       (sunchill/crossings.py) requires every flop fed from the other domain
+       to feed only a second flop of its own.
+     - count_enable against logic_bench through 18 crossing errors; the
+       three-flop variant (tests/cases/three_flop_window_sync.patch) passed
+       the RTL and routed-netlist benches with 0 errors, run once (design
+       notes, Section 3.1). signoff's own crossing check serves only a
+       configuration of kind block, so the project's check stands in, with a
+       'tool:' row in signoff/pending.
+   * - CR-6
+     - serious
+     - power_tt stood open because the control's cells cannot be clocked by
+       the loop's OSC in ngspice.
+     - Two transistor-level runs joined at OSC: the d_cosim conversion for
+       the analog loop, and the control's cells with diffusion areas
+       (flow/cell_areas.py) under gear on a PWL replay of its OSC, whose DONE
+       and COUNT must equal the d_cosim ones. The loop-clocked conversion
+       stays a listed miss.
+     - whole bench at tt: own rows replay_done and replay_count, power_tt
+       and power_stretch; make conversion-corners at every corner (design
+       notes, Section 6.3).
+   * - PR-4
+     - serious
+     - CI already took 72 to 135 CPU-minutes, and new rows could push it past
+       its 30-minute aim.
+     - Each new row is costed before it is added, and the CPU time of every
+       bench of the CI run is kept in the design notes.
+     - design notes, Section 7; the CI wall time in the README.

@@ -64,9 +64,10 @@ The views of the IP and where they live are listed below.
 | Gate-level netlist | sunchill_ctrl | build/flow/sunchill_ctrl.v and .spice, from flow/run_flow.py and flow/netlist_spice.py (`make flow`) | stock OpenROAD flow on sky130hd, generated |
 | d_cosim view | sunchill_ctrl | spice/sunchill_ctrl_cosim.spice, spice/sunchill_ctrl_cosim.v | hand-written |
 | Model | whole sensor | model/sunchill_model.sv, fitted by sunchill/model_fit.py | real-number SystemVerilog, fitted at each corner by the model bench |
-| Logic benches | sunchill_ctrl in the model | tb/*.sv, run by benches/logic.py | self-checking Icarus bench and reset test |
+| Logic benches | sunchill_ctrl in the model, RTL and routed netlist | tb/*.sv, run by benches/logic.py | self-checking Icarus benches, reset test and crossing check |
+| Standard cells with diffusion areas | sky130_fd_sc_hd | build/flow/sky130_fd_sc_hd_areas.spice, from flow/cell_areas.py (`make flow`) | generated from the kit's cell netlist |
 | Benches | every block | benches/*.spice (decks), benches/*.py (command benches) | ngspice |
-| Product code | calibration, K_TC derivation, period, conversion and step measurement, model fit, noise estimate | sunchill/*.py, tests/ | Python with pytest |
+| Product code | calibration, K_TC derivation, period, conversion and step measurement, OSC replay and power, model fit, noise estimate, clock-domain crossings | sunchill/*.py, tests/ | Python with pytest |
 | Datasheet | the IP | doc/datasheet.rst | |
 | Sign-off | macro, drawn core | signoff/sunchill.toml, signoff/ptat_core.toml | `signoff run` |
 
@@ -81,12 +82,13 @@ are written WINDOW3 to WINDOW0 and COUNT15 to COUNT0 in its SPICE netlist.
 | VSS | supply | 0 V | ground |
 | VREF | input, analog | VDD | comparator reference, 0.4 V from the bench |
 | CLK_REF | input | VDD | 32.768 kHz reference clock |
-| RST_N | input | VDD | reset, asserted low at once, released on CLK_REF and on OSC |
+| RST_N | input | VDD | reset, asserted low without a clock (outputs low within 20 ns), released on CLK_REF and on OSC |
 | START | input | VDD | a rising edge starts a conversion, also during one |
-| WINDOW[3:0] | input | VDD | window of 2^WINDOW CLK_REF cycles, 15 in use (1 s), 6 in the benches |
-| COUNT[15:0] | output | VDD | divided oscillator edges in the window, saturating at 65,535 |
+| WINDOW[3:0] | input | VDD | window of 2^W CLK_REF cycles, W = max(WINDOW, 4), 15 in use (1 s), 6 in the benches; held from START to DONE |
+| COUNT[15:0] | output | VDD | divided oscillator edges in the window, saturating at 65,535; zero while NOOSC is high |
 | DONE | output | VDD | high once COUNT is final, low from the next START |
 | OVERFLOW | output | VDD | high with DONE where COUNT saturated |
+| NOOSC | output | VDD | high with DONE where the oscillator did not answer within 256 CLK_REF cycles |
 | OSC | output | VDD | oscillator output, one reset pulse a period |
 
 The leaf cells connect inside the macro as the block diagram shows.
@@ -362,5 +364,5 @@ count_enable with 128 errors of the logic bench.
 | Pair cascodes left out, in the schematic and the layout script alike | tests/faults/no_pair_cascodes.patch | netlist and layout | core_supply, on the extracted core |
 | Via 1 at the source of pair unit M1A left out | tests/faults/missing_via.patch | layout | LVS of ptat_core |
 | Source of the VBP leg's M21 on VR0, in the schematic and the layout script alike | tests/faults/bias_leg_on_r0.patch | netlist and layout | model_agreement, on the extracted core |
-| Count enable of sunchill_ctrl taken from window_open, not from its synchroniser | tests/faults/count_enable.patch | none (the logic bench compiles the RTL) | logic_bench |
+| Count enable of sunchill_ctrl taken from the request, not from its synchroniser | tests/faults/count_enable.patch | the flow, for the routed netlist | logic_bench, through the crossing check |
 
