@@ -16,6 +16,7 @@ import argparse
 import os
 import re
 import resource
+from concurrent.futures import ProcessPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -451,6 +452,22 @@ def main():
     else:
         views = ["cosim"] + (["replay", "cells"] if corner == POWER_CORNER else [])
 
+    # The loop-clocked cells conversion needs nothing from the other runs, so
+    # it runs beside them in a process of its own, which keeps each run's CPU
+    # time its own.
+    pool = background = None
+    if len(views) > 1 and views[-1] == "cells":
+        pool = ProcessPoolExecutor(max_workers=1)
+        background = pool.submit(convert, "cells", "cells", **setting)
+
+    try:
+        return run_views(views, setting, options, background)
+    finally:
+        if pool is not None:
+            pool.shutdown(cancel_futures=True)
+
+
+def run_views(views, setting, options, background):
     status = 0
     cosim = None
     for view in views:
@@ -470,7 +487,10 @@ def main():
             continue
 
         try:
-            figures, done_s = convert(view, view, **setting)
+            if view == "cells" and background is not None:
+                figures, done_s = background.result()
+            else:
+                figures, done_s = convert(view, view, **setting)
         except RunError as error:
             print(error, file=sys.stderr)
             return 1

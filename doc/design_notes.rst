@@ -1355,6 +1355,16 @@ about 0.29 nW from VDD for it. The bench therefore prints VDD times the charge
 drawn on rising edges as power_osc_pin_uw, which is what the one-shot's supply
 delivers. Either is below 0.2% of power_uw.
 
+The first replay of the second control (with NOOSC) drew 232 uW whenever
+its request was high, and its COUNT read 0 against 11. The RTL names the
+counter register count and the gated output COUNT, and SPICE node names
+ignore case, so count[0] and the port COUNT0 became one node, driven by the
+register and by the NOR gate that clears COUNT while NOOSC is high.
+flow/netlist_spice.py now renames an inner net whose name differs from a port
+only in case (17 nets, count0_inner to count15_inner and overflow_inner), and
+stops on any other pair of nets that differ only in case. The d_cosim view
+and the Icarus benches were not affected, since Verilog names keep their case.
+
 The conversion with the cells clocked by the loop itself (cells_done,
 cells_count_error) stays a listed miss. With the area cells the same deck ran
 for 1,280 s at tt against 319 s on the kit's netlist, and gave no DONE by
