@@ -33,7 +33,7 @@ The blocks of the macro are shown below.
 
     VDD ──┬──────────────┬─────────────────┬──────────────┐
       ptat_core       timing_cap        comparator       oneshot ──RST, RSTB──> timing_cap switch
-      ICHG ──p·I0──> C0 (RAMP) ──INP──>   ──OUT (CMP)──>  ──OSC──> sunchill_ctrl ──COUNT, DONE, OVERFLOW
+      ICHG ──p·I0──> C0 (RAMP) ──INP──>   ──OUT (CMP)──>  ──OSC──> sunchill_ctrl ──COUNT, DONE, OVERFLOW, NOOSC
       VBP bias ───────────────────────────┴──────────────┘        CLK_REF, RST_N, START, WINDOW ──┘
                                 VREF ──INN─┘
 
@@ -160,7 +160,7 @@ period and Tosc the oscillator period.
      - low within 20 ns, with no clock edge
 
 The timing of the whole conversion that the whole bench runs is given below
-at each corner, from the CI run at commit fe9b108 (extracted core, control
+at each corner, from the CI run at commit 85e2380 (extracted core, control
 through d_cosim).
 
 .. list-table::
@@ -176,13 +176,13 @@ through d_cosim).
      - 100 us, 0.2 ms, 0.5 ms
      - 100 us, 0.2 ms, 0.5 ms
    * - DONE after the start of the supply ramp, WINDOW = 6
-     - 3.090 ms
-     - 3.212 ms
-     - 2.937 ms
+     - 4.158 ms
+     - 4.829 ms
+     - 3.883 ms
    * - COUNT and the count the same run's frequency predicts
      - 11, 11.01
      - 7, 7.25
-     - 14, 14.58
+     - 15, 14.58
 
 4. Electrical characteristics
 =============================
@@ -191,7 +191,7 @@ The rows of the specification are given below with their limits and figures
 at the three corners of sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.95 V, +40 C, resistors and
 capacitors low). Every figure comes from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit fe9b108. "Extracted core" means that ptat_core
+signoff/sunchill.toml` at commit 85e2380. "Extracted core" means that ptat_core
 is its Magic extraction and the timing capacitor, comparator and one-shot
 their schematics. An empty cell is a corner that the row does not name.
 
@@ -261,16 +261,16 @@ their schematics. An empty cell is a corner that the row does not name.
      - whole loop, extracted core
    * - power_tt: whole circuit at 1.8 V, 27 C
      - ≤ 0.5 uW
-     - not measured
+     - 0.165 uW
      -
      -
-     - see Section 12
+     - d_cosim conversion and standard-cell replay, extracted core (Section 9)
    * - power_stretch: the same (stretch)
      - ≤ 0.25 uW
-     - not measured
+     - 0.165 uW
      -
      -
-     - see Section 12
+     - as power_tt
    * - model_agreement: model against the whole loop at -40 C and +40 C
      - ≤ 1%
      - 0.084%
@@ -282,22 +282,22 @@ their schematics. An empty cell is a corner that the row does not name.
      - 0
      -
      -
-     - RTL in the model, Icarus
+     - RTL and routed netlist in the model, Icarus, and crossings
    * - logic_reset: unknown outputs after reset
      - 0
      - 0
      -
      -
-     - RTL, Icarus
+     - RTL and routed netlist, Icarus
    * - flow_setup: worst setup slack, slow and fast, 5% derate
      - ≥ 0 ns
-     - 898.2 ns
+     - 897.4 ns
      -
      -
      - routed control, OpenSTA
    * - flow_hold: worst hold slack, slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.094 ns
+     - 0.171 ns
      -
      -
      - routed control, OpenSTA
@@ -330,8 +330,15 @@ The project's own rows follow, from the same run.
      - ≤ 1 count
      - 0.01
      - 0.25
-     - 0.58
+     - 0.42
      - macro conversion, extracted core, d_cosim
+   * - replay_done, replay_count: the control's standard cells on the
+       replayed OSC against the d_cosim DONE and COUNT
+     - ≥ 1, ≤ 0
+     - 1, 0
+     -
+     -
+     - standard cells with diffusion areas, d_cosim OSC
    * - cells_conversion_done, cells_conversion_count: the same, standard cells
      - ≥ 1, ≤ 1 count
      - not met
@@ -403,7 +410,8 @@ The drawn core alone (signoff/ptat_core.toml, the same CI run) is DRC clean in
 KLayout and Magic, matches its schematic in LVS, and meets its own supply row.
 The four planted faults were all caught in that run: no_pair_cascodes by
 core_supply (13.9 to 19.2 %/V), missing_via by LVS, bias_leg_on_r0 by
-model_agreement (1.85 to 2.22%) and count_enable by logic_bench (128 errors).
+model_agreement (1.85 to 2.22%) and count_enable by logic_bench (18 crossing
+errors of the routed netlist).
 
 The oscillator frequency against temperature is plotted below at each corner,
 from the calibration bench on the schematic core (left) and on the extracted
@@ -792,11 +800,45 @@ injector alone, which carries 0.09 pA once the core runs. The leg's mirror
 pull-up (M27) carries 3.9 nA for as long as the core runs, which keeps the
 start reliable at every temperature (Section 1.3 of the design notes).
 
-The control logic is budgeted at 20 nA during a conversion. OpenROAD's power
-report of the routed control at the typical Liberty gives at most 43 nW
-(24 nA), with every window stage at the rate of the first, which overstates a
-conversion. A simulated figure of the logic with the kit's standard cells as
-transistors is not available (Section 12).
+The power of the whole circuit is measured at tt in two transistor-level
+runs that join at OSC, because the kit's flops cannot be clocked by the loop's
+own OSC in ngspice. The whole bench's d_cosim conversion gives the analog
+loop's supply power. The control's standard cells, with diffusion areas given
+to every device, then run alone under gear on a PWL replay of that
+conversion's OSC edges, and their DONE and COUNT must equal the d_cosim ones.
+The parts below are averaged from START to DONE of a WINDOW = 6 conversion in
+the CI run (Section 4), extracted core with the other analog cells from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - Figure
+     - Power
+     - Current at 1.8 V
+   * - Analog loop, d_cosim conversion
+     - power_loop_uw
+     - 0.1378 uW
+     - 76.6 nA
+   * - Control, standard cells on the replayed OSC
+     - power_ctrl_uw
+     - 0.0268 uW
+     - 14.9 nA
+   * - OSC pin of the control, VDD times the charge of its rising edges
+     - power_osc_pin_uw
+     - 0.0003 uW
+     - 0.16 nA
+   * - Whole circuit
+     - power_uw
+     - 0.1649 uW
+     - 91.6 nA
+
+The whole circuit meets power_tt (0.5 uW) and the stretch row power_stretch
+(0.25 uW). The control draws 14.9 nA against its budget line of 20 nA.
+`make conversion-corners` runs the replay at every corner (design notes,
+Section 6.3).
 
 10. Layout
 ==========
@@ -807,8 +849,8 @@ KLayout and Magic with an LVS match (signoff/ptat_core.toml). The pair is a
 common-centroid row D M1A M2 M1B D, the mirror units are interdigitated with
 dummies, R0 is twelve strips with a dummy at each end, and a substrate guard
 ring surrounds the pair, R0 and the nfets. The control is placed and routed by
-the kit's stock OpenROAD flow on sky130hd (`make flow`) into 147 cells (51 flip-flops, 2,162 MOSFETs in its SPICE form)
-cells. The timing capacitor, comparator and one-shot are not drawn.
+the kit's stock OpenROAD flow on sky130hd (`make flow`) into 220 cells (55 flip-flops, 7 hold buffers, 2,690 MOSFETs in its SPICE
+form). The timing capacitor, comparator and one-shot are not drawn.
 
 .. image:: ptat_core_layout.png
 
@@ -864,14 +906,6 @@ with its reason.
 
    * - Row
      - State
-   * - power_tt, power_stretch
-     - Not measured. power_uw is taken only from the conversion with the
-       control's standard cells as transistors, and only when that
-       conversion's own count checks out, which it never has. The analog
-       loop draws 0.138 uW in the d_cosim conversion at tt, and the flow's
-       power report puts the logic at no more than 0.043 uW, so the whole
-       circuit is estimated at about 0.18 uW, below both limits, but this is
-       an estimate and not a simulation.
    * - cells_conversion_done, cells_conversion_count
      - Not met. In ngspice the kit's flops of the OSC domain change state
        between clock edges, within one time step while their clock, data,
@@ -882,7 +916,12 @@ with its reason.
        window closed, 2.48 ms after START, but counted 1 against 11.02.
        `make divider-cells` (commit 8dedc92) shows the fault on the control's
        reset synchroniser and divide-by-4 alone. The gate-level conversion
-       through d_cosim is valid at every corner.
+       through d_cosim is valid at every corner, and the same cells count
+       right on a replay of its OSC, which gives the power rows (Section 9).
+   * - crossings of the control (a 'tool:' row)
+     - Checked by the project's own sunchill/crossings.py in the logic bench,
+       because signoff's crossing check serves only a configuration of kind
+       block, which the control does not have.
 
 The limitations below apply to the figures of this datasheet.
 
@@ -893,7 +932,7 @@ The limitations below apply to the figures of this datasheet.
   routed netlist without extracted wires.
 - The noise and jitter figures are estimates from .noise, because ngspice has
   no periodic noise analysis.
-- The window is exact from WINDOW = 6 (Section 3).
+- WINDOW below 4 gives the window of WINDOW = 4 (Section 3).
 - The model is judged at -40 C and +40 C only, and the model sweep is
   fitted on the schematic cells.
 - The start-up leg draws 3.9 nA after start, above its budget line of

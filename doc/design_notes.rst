@@ -700,7 +700,8 @@ were met in the first runs, each with its cause and fix.
      - HOLD_SLACK_MARGIN is 0.3 ns. Repair then found 19 endpoints and added
        7 hold buffers, and the routed hold slack is 0.171 ns.
 
-The results of the first cut are given below.
+The results of the first cut are given below, with those of the second control
+(the CI run at commit 85e2380) in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -710,17 +711,21 @@ The results of the first cut are given below.
      - Slow
      - Fast
    * - Worst setup slack (the 1 us bound of the domain crossings)
-     - 898.18 ns
-     - 899.65 ns
-   * - Worst hold slack (removal of osc_rst_n at osc_div[0])
-     - 0.094 ns
-     - 0.182 ns
+     - 898.18 ns (897.37 ns)
+     - 899.65 ns (899.51 ns)
+   * - Worst hold slack (first cut: removal of osc_rst_n at osc_div[0])
+     - 0.094 ns (0.837 ns)
+     - 0.182 ns (0.171 ns)
    * - Detailed router violations
      - 0
      - 0
 
 The routed netlist holds 150 cells (51 flip-flops, one hold buffer and two
-tie cells) and 2,178 MOSFETs in its SPICE form. OpenROAD's power report at
+tie cells) and 2,178 MOSFETs in its SPICE form. The second control's holds 220 cells
+(55 flip-flops, seven hold buffers and two tie cells) and 2,690 MOSFETs, and
+OpenROAD's report under the same assumptions gives 87.6 nW, because the tool's
+default activity also toggles NOOSC, which gates the sixteen COUNT outputs.
+The replay (Section 6.3) measures 26.8 nW during a conversion. OpenROAD's power report at
 the typical Liberty (tt, 25 C, 1.8 V) gives 43 nW, about 24 nA, with CLK_REF
 at 32.768 kHz, OSC at 25 kHz, the tool's default activity on the data inputs,
 and every window stage at 16 kHz. This is an upper bound for a conversion,
@@ -1175,6 +1180,7 @@ the table below gives.
      - 177 s
      - 0.31 ms, before START
      - 0
+
 The d_cosim conversion, whose bridges see only the analog OSC, is valid at
 every corner.
 
@@ -1365,6 +1371,37 @@ only in case (17 nets, count0_inner to count15_inner and overflow_inner), and
 stops on any other pair of nets that differ only in case. The d_cosim view
 and the Icarus benches were not affected, since Verilog names keep their case.
 
+With the second control and the renamed nets, the CI run at commit 85e2380
+(the whole bench at tt, extracted core, the other analog blocks from their
+schematics) gave the figures below. The conversion is longer than the first
+control's, because the window now opens only after the oscillator domain has
+answered a probe and a flush.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - d_cosim conversion
+     - Replay
+   * - DONE
+     - 4.158 ms
+     - 4.158 ms
+   * - COUNT
+     - 11 (11.01 expected)
+     - 11
+   * - CPU time
+     - 30 s
+     - 1,140 s
+   * - Power from START to DONE
+     - loop 0.1378 uW
+     - control 0.0268 uW, OSC pin 0.0003 uW
+
+power_uw is 0.1649 uW, which meets power_tt (0.5 uW) and power_stretch
+(0.25 uW). The control draws 14.9 nA against its budget line of 20 nA. The
+replay now costs about 19 CPU-minutes at tt, because the conversion is 35%
+longer and because it ran beside the other benches of the CI job.
+
 The conversion with the cells clocked by the loop itself (cells_done,
 cells_count_error) stays a listed miss. With the area cells the same deck ran
 for 1,280 s at tt against 319 s on the kit's netlist, and gave no DONE by
@@ -1406,3 +1443,91 @@ The replayed OSC edges took 0.55 ns rising and 0.22 ns falling at ss_cold, and
      - 14, 4.2 ns earlier
      - 603 s
      - 0.217 uW (0.179, 0.038)
+
+7. CPU budget of the CI job
+===========================
+
+The CI job ran on a clean clone of commit 85e2380 with an empty HOME in
+27 min 9 s of wall time and 111 CPU-minutes on 8 cores. The time of each
+bench of `signoff run signoff/sunchill.toml` in that run is given below. Each
+run is one ngspice or Icarus process on one thread, and its time is taken
+from the first and last file of its run folder, so it is wall time on a
+loaded machine and bounds its CPU time from above. The spec check took
+1,264 s and the faults 199 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 20 20 24
+
+   * - Bench
+     - Runs
+     - Sum of runs
+     - Longest run
+     - Note
+   * - whole
+     - 3
+     - 1,364 s
+     - 1,262 s (tt)
+     - tt: d_cosim 50 s, replay 1,155 s CPU, loop-clocked cells 546 s CPU
+       beside them
+   * - calibration
+     - 11
+     - 2,641 s
+     - 309 s
+     - three corners and 8 mismatch samples at tt
+   * - startup
+     - 30
+     - 682 s
+     - 28 s
+     - mismatch samples at ss_cold
+   * - supply
+     - 3
+     - 356 s
+     - 131 s
+     -
+   * - model
+     - 3
+     - 304 s
+     - 109 s
+     -
+   * - ramp
+     - 3
+     - 190 s
+     - 79 s
+     -
+   * - loop
+     - 3
+     - 156 s
+     - 53 s
+     -
+   * - flow
+     - 1
+     - 143 s
+     - 143 s
+     - stock OpenROAD flow and two timing sessions
+   * - logic
+     - 1
+     - 40 s
+     - 40 s
+     - RTL and routed netlist, five benches each, and crossings
+   * - core
+     - 3
+     - 9 s
+     - 3 s
+     -
+   * - leakage
+     - 3
+     - 4 s
+     - 2 s
+     -
+
+The rows that this work added were costed before they were added. The
+replay was timed at 580 to 670 CPU-s at tt on the first control, and costs
+1,155 s on the second, whose conversion is 35% longer. The logic bench grew
+from a few seconds to 40 s with the routed netlist and the crossing check,
+and the count_enable fault now runs the flow again (about 140 s). The whole
+bench at tt is the longest path of the job. With the loop-clocked cells
+conversion run after the replay, the CI run at commit c2ebec3 took 33 min
+20 s of wall time and 102 CPU-minutes, with the whole bench at tt running
+for 27.9 minutes. Running that conversion beside the replay brought the job
+to 27 min 9 s, inside its 30-minute aim.

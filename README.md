@@ -41,10 +41,13 @@ I0.
 
 The control, sunchill_ctrl, divides OSC by 4 in a two-stage ripple counter and
 counts the divided edges in a 16-bit saturating counter while a window of
-2^WINDOW CLK_REF cycles is open. The window comes from a ripple divider that
-is held in reset outside a conversion, and it crosses into the oscillator
-domain, and the counting state back, through two-flop synchronisers. RST_N is
-asserted at once and released on each clock. DONE rises once COUNT is final.
+exactly 2^W CLK_REF cycles is open, W = max(WINDOW, 4). Before it opens the
+window it checks that the oscillator domain answers, and a conversion whose
+oscillator never answers ends with DONE and NOOSC high and COUNT zero. The
+window comes from a ripple counter that is held in reset outside a
+conversion, and it crosses into the oscillator domain, and the counting state
+back, through two-flop synchronisers. RST_N is asserted at once and released
+on each clock. DONE rises once COUNT is final.
 The datasheet (doc/datasheet.rst) gives the pins, the conversion's timing,
 every row of the specification, the calibration, the move from the 1.1 V
 130 nm design, the reference requirements, noise, power, layout and mismatch.
@@ -98,7 +101,7 @@ VBP (the bias gate voltage for the comparator and one-shot).
 ## 4. Key parameters
 
 The parameters below come from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit fe9b108 on 2026-12-24, on the extracted core,
+signoff/sunchill.toml` at commit 85e2380 on 2026-12-24, on the extracted core,
 with the other three leaf cells simulated from their schematics and the
 control through d_cosim. Min and max are the least and greatest value over
 tt, ss_cold and ff_hot, and typ is the value at tt.
@@ -109,12 +112,12 @@ tt, ss_cold and ff_hot, and typ is the value at tt.
 | I0 at 27 C | 9.07 | 10.02 | 11.40 | nA |
 | Calibrated error, -40 to +40 C, nonlinear trim | 0.08 | 0.24 | 0.24 | C |
 | Supply sensitivity, 1.5 to 1.95 V at 27 C | 2.51 | 2.64 | 2.78 | C/V |
-| Average power at 1.8 V, 27 C, analog loop only (d_cosim conversion) | | 0.138 | | uW |
-| Conversion at WINDOW = 6, DONE after the supply ramp starts | 2.94 | 3.09 | 3.21 | ms |
+| Average power at 1.8 V, 27 C, whole circuit (d_cosim conversion and standard-cell replay) | | 0.165 | | uW |
+| Conversion at WINDOW = 6, DONE after the supply ramp starts | 3.88 | 4.16 | 4.83 | ms |
 | Count at WINDOW = 15 (1 s), 27 C, from the frequency | | 5,637 | | counts |
 | Core start-up after a 1 ms supply ramp | 1.04 | 1.06 | 1.08 | ms |
 | Core area | | 17,515 | | um² |
-| Control, routed on sky130hd | | 147 | | cells |
+| Control, routed on sky130hd | | 220 | | cells |
 
 ## 5. Results
 
@@ -122,7 +125,7 @@ tt, ss_cold and ff_hot, and typ is the value at tt.
 
 Every row of the specification and the project's own rows are given below as
 the CI job's `signoff run signoff/sunchill.toml` printed them at commit
-fe9b108 on 2026-12-24 (Section 7). The corners are tt (1.8 V, 27 C), ss_cold
+85e2380 on 2026-12-24 (Section 7). The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
 +40 C, resistors and capacitors low). Every whole-loop figure comes from the
 extracted ptat_core with timing_cap, comparator and oneshot from their
@@ -141,18 +144,20 @@ and the core bench the extracted core only.
 | startup_mismatch | startup | ≥ 10 periods, 30 samples | | 19 to 24 | | extracted core |
 | supply_sensitivity | supply | ≤ 4 C/V | 2.64 C/V | 2.51 C/V | 2.78 C/V | extracted core |
 | ramp_settle | ramp | ≤ 1% | 4e-4 % | 8e-4 % | 4e-7 % | extracted core |
-| power_tt | whole | ≤ 0.5 uW | not measured (pending) | | | standard-cell conversion invalid, Section 5.5 |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | not measured | | | as power_tt |
+| power_tt | whole | ≤ 0.5 uW | 0.165 uW | | | d_cosim conversion and standard-cell replay, extracted core |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.165 uW | | | as power_tt |
 | model_agreement | model | ≤ 1% | 0.084% | 0.081% | 0.144% | model against the whole loop, extracted core |
-| logic_bench | logic | 0 | 0 | | | RTL in the model, Icarus |
-| logic_reset | logic | 0 | 0 | | | RTL, Icarus |
-| flow_setup | flow | ≥ 0 ns | 898.2 ns | | | routed control, slow and fast |
-| flow_hold | flow | ≥ 0 ns | 0.094 ns | | | routed control, slow and fast |
+| logic_bench | logic | 0 | 0 | | | RTL and routed netlist in the model, Icarus, and crossings |
+| logic_reset | logic | 0 | 0 | | | RTL and routed netlist, Icarus |
+| flow_setup | flow | ≥ 0 ns | 897.4 ns | | | routed control, slow and fast |
+| flow_hold | flow | ≥ 0 ns | 0.171 ns | | | routed control, slow and fast |
 | flow_route | flow | 0 | 0 | | | routed control |
 | conversion_done (own) | whole | ≥ 1 | 1 | 1 | 1 | extracted core, d_cosim |
-| conversion_count (own) | whole | ≤ 1 count | 0.01 | 0.25 | 0.58 | extracted core, d_cosim |
+| conversion_count (own) | whole | ≤ 1 count | 0.01 | 0.25 | 0.42 | extracted core, d_cosim |
 | cells_conversion_done (own) | whole | ≥ 1 | 0 (pending) | | | standard cells as transistors |
 | cells_conversion_count (own) | whole | ≤ 1 count | not measured (pending) | | | standard cells as transistors |
+| replay_done (own) | whole | ≥ 1 | 1 | | | standard cells on the replayed OSC |
+| replay_count (own) | whole | ≤ 0 counts | 0 | | | standard cells on the replayed OSC |
 | core_supply (own) | core | ≤ 0.27 %/V | 0.097 %/V | 0.161 %/V | 0.095 %/V | extracted core |
 | core_startup_leak (own) | core | ≤ 10 pA | 0.096 pA | 0.0006 pA | 0.41 pA | extracted core |
 | core_step_overshoot (own) | core | ≤ 10% | 2e-5 % | 6e-5 % | 1e-5 % | extracted core |
@@ -235,31 +240,24 @@ doc/design_notes.rst).
 
 ### 5.5 Control, model and whole conversion
 
-The logic bench passed with no errors and no unknown output after reset, and
-the flow routed the control with no violation and 0.094 ns of worst hold
-slack (the removal of the oscillator reset at the slow corner). The model
-agreed with the whole loop within 0.144% at every corner, and `make
-model-sweep` (run at commit e116f97, model fitted on the schematic cells)
-trimmed its counts from -55 C to +40 C to within 0.11 C with the nonlinear
-trim and 2.03 C with the linear one.
+The logic bench passed with no errors, no unknown output after reset and no
+crossing error, on the RTL and on the routed netlist, and the flow routed the
+control with no violation and 0.171 ns of worst hold slack. The model agreed
+with the whole loop within 0.144% at every corner, and `make model-sweep` (run
+at commit e116f97, model fitted on the schematic cells) trimmed its counts
+from -55 C to +40 C to within 0.11 C with the nonlinear trim and 2.03 C with
+the linear one.
 
 The whole bench converts at WINDOW = 6 with the control's gate-level netlist
-through d_cosim, and COUNT lay within 0.58 counts of what the run's own
-frequency predicts at every corner. The same conversion with the kit's
-standard cells as transistors gives no valid count in ngspice. The kit's
-flops of the oscillator domain change state between clock edges, within one
-time step while their clock, data, reset and supply hold still, under every
-integration setting tried (Section 6.1 of doc/design_notes.rst, nine recorded
-attempts; `make conversion-corners` at commit 8e0f1d6 failed alike at all
-three corners). The best run, under gear with maxord 1 and trtol 1, raised
-DONE when the window closed but counted 1 against 11.02, in 6,076 s of CPU
-time. `make divider-cells` shows the fault on the control's reset
-synchroniser and divide-by-4 alone: they count right on a PULSE clock and
-wrong on the analog loop's OSC. power_uw is
-printed only from a standard-cell conversion that checks out, so the power
-rows stand open in signoff/pending. The d_cosim conversion's analog loop
-draws 0.138 uW at tt, and the flow's power report puts the logic at no more
-than 0.043 uW.
+through d_cosim, and COUNT lay within 0.42 counts of what the run's own
+frequency predicts at every corner. At tt the control's standard cells,
+replayed on that conversion's OSC, reached the same COUNT (11) and DONE, and
+the whole circuit drew 0.165 uW: 0.1378 uW in the analog loop, 0.0268 uW in
+the control and 0.0003 uW for the OSC pin (datasheet, Section 9). The same
+cells clocked by the loop's own OSC still give no valid count in ngspice,
+because the time step crosses the whole OSC edge and the kit's flops then
+change state between clock edges (Section 6.1 of doc/design_notes.rst, nine
+recorded attempts). Those two rows stand in signoff/pending.
 
 ## 6. Set-up
 
@@ -302,27 +300,43 @@ asserted at 0.5 ms, once the loop has settled, and the run stops when DONE
 rises. CLK_REF, RST_N, START and WINDOW come from 1 kOhm drivers with 10 ns
 edges, and every output is loaded with 5 fF. At every corner the control is
 its routed gate-level netlist in Icarus through d_cosim. The bench fails
-unless DONE rises and COUNT is within one count of the count that the same
-run's OSC frequency predicts over 64 reference periods, and it prints that
-frequency for the function rows. At tt the same conversion runs again with
-the control's standard cells as transistors, and power_uw is averaged over
-it from START to DONE, so the power rows include the logic. The d_cosim run's
-power_analog_uw covers the analog loop alone. The conversion runs with
-tolerances for logic (reltol 1e-4 with d_cosim, 1e-3 with the standard
-cells), and its count check resolves one count in about eleven.
+unless DONE rises with NOOSC low and COUNT is within one count of the count
+that the same run's OSC frequency predicts over 64 reference periods, and it
+prints that frequency for the function rows.
 
-The logic bench (benches/logic.py) runs the self-checking Icarus bench of
-tb/ around the real-number model, whose reference predicts COUNT, DONE and
-OVERFLOW exactly from the OSC and CLK_REF edges with the synchronisers'
-latency, and the reset test, which drives X on every input before reset and
-counts unknown outputs after it. The flow bench (flow/run_flow.py) runs the
-kit's stock OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.44 V) and
-fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, and times each
-corner in its own session. The model bench (benches/model.py) fits the
-model's I0(T) from the core at -40, 27 and +40 C and its loop delay from the
-comparator, one-shot and timing capacitor fed the fitted current, runs the
-model in Icarus, and compares its frequency with the whole loop at -40 C and
-+40 C.
+The power rows are measured at tt in two transistor-level runs that join at
+OSC, because the kit's flops cannot be clocked by the loop's own OSC in
+ngspice (the time step crosses the whole OSC edge). The d_cosim conversion
+gives the analog loop's supply power (power_loop_uw). The control's standard
+cells then run alone as transistors under gear, with diffusion areas given to
+every device by flow/cell_areas.py, on a PWL replay of that conversion's OSC
+edges and with CLK_REF, RST_N and START as PULSE and PWL sources of 1 ns
+ramps at the same mid-supply crossings. Their DONE must rise within a quarter
+CLK_REF period of the d_cosim DONE and their COUNT must equal the d_cosim
+COUNT (own rows replay_done and replay_count). Only then is power_uw printed,
+the sum of the loop's power, the control's supply power (power_ctrl_uw) and
+VDD times the charge that the OSC pin draws on rising edges
+(power_osc_pin_uw), each averaged from START to DONE. The conversion with
+the cells clocked by the loop itself also runs at tt and stays a listed miss.
+`make conversion-corners` runs the replay at every corner.
+
+The logic bench (benches/logic.py) runs the self-checking Icarus benches of
+tb/ around the real-number model, on the RTL and on the routed netlist with
+the kit's cell models, and the reset test, which drives X on every input
+before reset and counts unknown outputs after it. Its expectations come from
+the pins (Section 3 of the datasheet): a window of exactly 2^W reference
+cycles, COUNT within one of f/4 times that window, DONE within its stated
+latency, and NOOSC with COUNT zero when no oscillator runs. It also checks
+the routed netlist's clock-domain crossings with sunchill/crossings.py, which
+stands in for signoff's own crossing check because that check serves only a
+configuration of kind block (the 'tool:' row of signoff/pending). The flow
+bench (flow/run_flow.py) runs the kit's stock OpenROAD flow on sky130hd at
+the slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+with a 5% derate, and times each corner in its own session. The model bench
+(benches/model.py) fits the model's I0(T) from the core at -40, 27 and +40 C
+and its loop delay from the comparator, one-shot and timing capacitor fed the
+fitted current, runs the model in Icarus, and compares its frequency with the
+whole loop at -40 C and +40 C.
 
 The core bench holds ptat_core alone. It loads VBP with copies of the five
 devices that the comparator and one-shot hang on it, at their ramp-state
@@ -344,20 +358,18 @@ and a point that never settles fails the bench. Mismatch samples of the
 calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
 -55 C and -50 C for the stretch row.
 
-The CI job was last run on a clean clone of commit 9a9ed02 with an empty HOME
-on 2026-12-24. It exited 0 after 23 min 53 s of wall time and 135 CPU-minutes
-on 8 cores, with the same figures as the run at commit fe9b108 that the tables
-of this README and the datasheet name (15 min 51 s of wall time and 88
-CPU-minutes). In both runs pytest passed 175 tests, signoff/ptat_core.toml
-ended SIGNOFF PASS, and signoff/sunchill.toml ended SIGNOFF OPEN with only the
-rows of signoff/pending failing. An earlier run at commit ca23690 gave the same
-figures and failed only because signoff/pending still held a row for the
-stretch row power_stretch, which gates nothing.
+The CI job was last run on a clean clone of commit 85e2380 with an empty HOME
+on 2026-12-24. It exited 0 after 27 min 9 s of wall time and 111 CPU-minutes
+on 8 cores. pytest passed 211 tests, signoff/ptat_core.toml ended SIGNOFF
+PASS, and signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of
+signoff/pending failing (cells_conversion_done and cells_conversion_count).
+The whole bench at tt is the longest path, at about 21 minutes. The time of
+every bench of that run is in Section 7 of doc/design_notes.rst.
 
 The planted faults and what catches them are listed below. All four were
 caught in that run: no_pair_cascodes with core_supply at 13.9 to 19.2 %/V,
 missing_via by LVS, bias_leg_on_r0 with model_agreement at 1.85 to 2.22%, and
-count_enable with 128 errors of the logic bench.
+count_enable with 18 crossing errors of the routed netlist in the logic bench.
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
