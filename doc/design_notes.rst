@@ -1402,6 +1402,37 @@ power_uw is 0.1649 uW, which meets power_tt (0.5 uW) and power_stretch
 replay now costs about 19 CPU-minutes at tt, because the conversion is 35%
 longer and because it ran beside the other benches of the CI job.
 
+`make conversion-corners` (bench whole_replay) ran again on the second
+control at commit 1e4bff0, three runs at once in 25 minutes of wall time,
+and every replay met its rows, as the table below gives. At ss_cold the
+control's share is larger than at tt, because the slow cells at 1.5 V and
+-40 C keep more current in their slow edges, while the loop draws less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 14 30
+
+   * - Corner
+     - d_cosim COUNT and DONE
+     - Replay COUNT and DONE
+     - Replay CPU time
+     - power_uw (loop, control, OSC pin)
+   * - tt
+     - 11, 4.158 ms
+     - 11, 4.158 ms
+     - 1,346 s
+     - 0.1649 uW (0.1378, 0.0268, 0.0003)
+   * - ss_cold
+     - 7, 4.829 ms
+     - 7, 4.829 ms
+     - 1,216 s
+     - 0.1377 uW (0.0826, 0.0550, 0.0001)
+   * - ff_hot
+     - 15, 3.883 ms
+     - 15, 3.883 ms
+     - 1,438 s
+     - 0.2245 uW (0.1790, 0.0451, 0.0005)
+
 The conversion with the cells clocked by the loop itself (cells_done,
 cells_count_error) stays a listed miss. With the area cells the same deck ran
 for 1,280 s at tt against 319 s on the kit's netlist, and gave no DONE by
