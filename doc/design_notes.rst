@@ -1404,9 +1404,9 @@ longer and because it ran beside the other benches of the CI job.
 
 `make conversion-corners` (bench whole_replay) ran again on the second
 control at commit 1e4bff0, three runs at once in 25 minutes of wall time,
-and every replay met its rows, as the table below gives. At ss_cold the
-control's share is larger than at tt, because the slow cells at 1.5 V and
--40 C keep more current in their slow edges, while the loop draws less.
+and every replay met its rows, as the table below gives. The control draws
+55 nW at ss_cold against 27 nW at tt. The cause was not examined, and only
+the tt figure judges a row.
 
 .. list-table::
    :header-rows: 1
