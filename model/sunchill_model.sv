@@ -16,10 +16,9 @@ module sunchill_model #(
     parameter real VREF      = 0.4,
     parameter real P         = 1.0,
 
-    // loop delay, a share EPS(T) = EPS_REF + EPS_SLOPE dT of the ramp plus TAU_FIXED
-    parameter real EPS_REF   = 0.08,
-    parameter real EPS_SLOPE = 0.0,
-    parameter real TAU_FIXED = 0.0,
+    // loop delay DELAY_A + DELAY_B/I0(T), fixed part in s and mirrored part in C
+    parameter real DELAY_A   = 0.2e-6,
+    parameter real DELAY_B   = 17.0e-15,
 
     // width of the reset pulse on OSC
     parameter real T_PULSE   = 1.0e-6
@@ -48,9 +47,9 @@ module sunchill_model #(
     endfunction
 
     function automatic real period(input real temp_k);
-        real ramp;
-        ramp = C0 * VREF / (P * i0(temp_k));
-        return ramp * (1.0 + EPS_REF + EPS_SLOPE * (temp_k - T_REF)) + TAU_FIXED;
+        real current;
+        current = i0(temp_k);
+        return C0 * VREF / (P * current) + DELAY_A + DELAY_B / current;
     endfunction
 
     // The period is read again at every cycle, so a change of TEMP_C takes
