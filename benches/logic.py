@@ -34,8 +34,8 @@ VIEWS = {
 # name, top, its own sources, parameters, the figure that it prints
 RUNS = [
     ("nominal",   "sunchill_tb",          ["tb/sunchill_tb.sv"] + HARNESS,          [],                      "bench_errors"),
-    ("range_low", "sunchill_range_tb",    ["tb/sunchill_range_tb.sv"] + HARNESS,    ["I0_REF=4.32e-9"],     "bench_errors"),
-    ("range_top", "sunchill_range_tb",    ["tb/sunchill_range_tb.sv"] + HARNESS,    ["I0_REF=86.4e-9"],     "bench_errors"),
+    ("range_low", "sunchill_range_tb",    ["tb/sunchill_range_tb.sv"] + HARNESS,    ["I0_REF=4.1784e-9"],   "bench_errors"),
+    ("range_top", "sunchill_range_tb",    ["tb/sunchill_range_tb.sv"] + HARNESS,    ["I0_REF=86.875e-9"],   "bench_errors"),
     ("window",    "sunchill_window_tb",   ["tb/sunchill_window_tb.sv"] + HARNESS,   [],                      "bench_errors"),
     ("overflow",  "sunchill_overflow_tb", ["tb/sunchill_overflow_tb.sv"] + HARNESS, [],                      "bench_errors"),
     ("reset",     "sunchill_reset_tb",    ["tb/sunchill_reset_tb.sv"],              [],                      "reset_unknowns"),

@@ -6,7 +6,8 @@
 
 module sunchill_harness #(
     parameter real I0_REF        = 10.0e-9,
-    parameter real TAU_FIXED     = 0.0,
+    parameter real DELAY_A       = 0.2e-6,
+    parameter real DELAY_B       = 17.0e-15,
     parameter real T_PULSE       = 1.0e-6,
     parameter real TIME_LIMIT_NS = 4.0e9
 );
@@ -43,7 +44,8 @@ module sunchill_harness #(
 
     sunchill_model #(
         .I0_REF    (I0_REF),
-        .TAU_FIXED (TAU_FIXED),
+        .DELAY_A   (DELAY_A),
+        .DELAY_B   (DELAY_B),
         .T_PULSE   (T_PULSE)
     ) model (
         .TEMP_C (temp_c), .EN (EN), .CLK_REF (CLK_REF), .RST_N (RST_N), .START (START),

@@ -6,9 +6,9 @@
 
 module sunchill_overflow_tb;
 
-    // A period near 43 ns puts about 180 counts in each reference cycle, so
-    // COUNT alone gives the window's length to the cycle.
-    sunchill_harness #(.I0_REF (10.0e-6), .TAU_FIXED (0.0), .T_PULSE (5.0e-9),
+    // A period of 40 ns with no loop delay puts about 190 counts in each
+    // reference cycle, so COUNT alone gives the window's length to the cycle.
+    sunchill_harness #(.I0_REF (10.0e-6), .DELAY_A (0.0), .DELAY_B (0.0), .T_PULSE (5.0e-9),
                        .TIME_LIMIT_NS (2.0e8)) harness ();
 
     initial begin

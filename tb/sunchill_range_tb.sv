@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module sunchill_range_tb #(
-    parameter real I0_REF = 4.32e-9
+    parameter real I0_REF = 4.1784e-9
 );
 
     sunchill_harness #(.I0_REF (I0_REF), .TIME_LIMIT_NS (1.0e9)) harness ();
