@@ -269,7 +269,7 @@ def loop_period(folder, temp_c, vdd, vref, current, header, netlist):
 # ----------------------------------------------------------------------------
 
 def fit_corner(work, vdd, vref, header, netlist, log=None):
-    """Block runs at FIT_C and the model parameters fitted from them."""
+    """Core runs at FIT_C, loop runs at LOOP_C, and the model fitted from them."""
     work = Path(work)
     currents, outputs = {}, {}
     for temp_c in model_fit.FIT_C:
@@ -279,24 +279,30 @@ def fit_corner(work, vdd, vref, header, netlist, log=None):
             log(f"core at {temp_c:+.0f} C: ICHG {currents[temp_c] * 1e9:.5f} nA, "
                 f"output {outputs[temp_c] * 1e15:.3f} fF")
     i0_ref, a1, a2 = model_fit.fit_current(currents)
+    current_law = model_fit.ModelParameters(I0_REF=i0_ref, A1=a1, A2=a2, C0=1.0, VREF=vref, P=1.0,
+                                            DELAY_A=0.0, DELAY_B=0.0)
 
     periods, capacitances = {}, {}
-    for temp_c in model_fit.FIT_C:
-        current = model_fit.ModelParameters(I0_REF=i0_ref, A1=a1, A2=a2, C0=1.0, VREF=vref, P=1.0,
-                                            EPS_REF=0.0, EPS_SLOPE=0.0, TAU_FIXED=0.0).current(temp_c)
+    for temp_c in model_fit.LOOP_C:
         periods[temp_c], capacitances[temp_c] = loop_period(
-            work / f"loop_{temp_c:+.0f}", temp_c, vdd, vref, current, header, netlist)
+            work / f"loop_{temp_c:+.0f}", temp_c, vdd, vref, current_law.current(temp_c), header, netlist)
         if log:
-            log(f"loop at {temp_c:+.0f} C: period {periods[temp_c] * 1e6:.5f} us, "
-                f"C {capacitances[temp_c] * 1e12:.5f} pF")
+            log(f"loop at {temp_c:+.0f} C: I0 {current_law.current(temp_c) * 1e9:.5f} nA, "
+                f"period {periods[temp_c] * 1e6:.5f} us, C {capacitances[temp_c] * 1e12:.5f} pF")
 
     try:
-        parameters = model_fit.fit_loop(periods, capacitances, outputs, i0_ref, a1, a2, vref)
+        loop_fit = model_fit.fit_loop(periods, capacitances, outputs, i0_ref, a1, a2, vref)
     except ValueError as error:
         raise RunError(f"fit: {error}") from None
+    parameters = loop_fit.parameters
+    if log:
+        for temp_c, delay in loop_fit.delays_s.items():
+            log(f"loop delay at {temp_c:+.0f} C: {delay * 1e6:.5f} us, "
+                f"fit {parameters.delay(temp_c) * 1e6:.5f} us")
     (work / "model_parameters.json").write_text(json.dumps(parameters.overrides(), indent=2) + "\n")
     return parameters, {"currents": currents, "outputs": outputs, "periods": periods,
-                        "timing": capacitances}
+                        "timing": capacitances, "delays": loop_fit.delays_s,
+                        "residual": loop_fit.residual_s}
 
 
 # ----------------------------------------------------------------------------

@@ -202,8 +202,8 @@ def sweep_corner(corner, work, pdk_root):
     netlist.write_text(netlist_text())
 
     _, vdd, _ = CORNERS[corner]
-    parameters, _ = fit_corner(folder / "fit", vdd, VREF_V, header, netlist,
-                            log=lambda text: print(f"{corner}: {text}", flush=True))
+    parameters, blocks = fit_corner(folder / "fit", vdd, VREF_V, header, netlist,
+                                    log=lambda text: print(f"{corner}: {text}", flush=True))
     counts = rtl_counts(folder, parameters)
 
     nonlinear = calibration.two_point_trim(counts[-20.0], counts[30.0])
@@ -228,6 +228,7 @@ def sweep_corner(corner, work, pdk_root):
                "nonlinear_55": worst("nonlinear_error_c", SWEEP_C[0]),
                "linear": worst("linear_error_c", SPECIFIED_C[0]),
                "linear_55": worst("linear_error_c", SWEEP_C[0])}
+    summary["residual"] = blocks["residual"]
     return parameters, rows, summary
 
 
@@ -266,13 +267,14 @@ def main():
              f" K_TC = {calibration.K_TC:.6e} /K.",
              "",
              f"{'corner':8s} {'nonlinear':>16s} {'nonlinear -55':>16s} {'linear':>16s} {'linear -55':>16s}"
-             f" {'I0_REF nA':>10s} {'EPS_REF':>9s} {'TAU_FIXED us':>13s}",
+             f" {'I0_REF nA':>10s} {'a us':>8s} {'b fC':>8s} {'residual us':>12s}",
              f"{'':8s} {'-40..40 C':>16s} {'-55..40 C':>16s} {'-40..40 C':>16s} {'-55..40 C':>16s}"]
     for corner, (parameters, _, summary) in results.items():
         cells = [f"{summary[key][0]:.3f} C at {summary[key][1]:+.0f}"
                  for key in ("nonlinear", "nonlinear_55", "linear", "linear_55")]
         lines.append(f"{corner:8s} " + " ".join(f"{cell:>16s}" for cell in cells) +
-                     f" {parameters.I0_REF * 1e9:10.4f} {parameters.EPS_REF:9.5f} {parameters.TAU_FIXED * 1e6:13.4f}")
+                     f" {parameters.I0_REF * 1e9:10.4f} {parameters.DELAY_A * 1e6:8.4f}"
+                     f" {parameters.DELAY_B * 1e15:8.3f} {summary['residual'] * 1e6:12.5f}")
     lines.append("")
     lines.extend(f"FAILED {failure}" for failure in failures)
     lines.append(f"CPU time of the simulations: {usage.ru_utime + usage.ru_stime:.0f} s")
