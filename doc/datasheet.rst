@@ -20,12 +20,17 @@ temperature with a nonlinear two-point trim at -20 C and +30 C.
 
 The oscillator period is
 
-    tau = C0·VREF/(p·I0(T))·(1 + ε(T)) + τ_fixed
+    tau = C0·VREF/(p·I0(T)) + a + b/I0(T)
 
-where C0 = 1 pF, VREF = 0.4 V and p = 1, and ε(T) and τ_fixed stand for the
-delays of the comparator, one-shot and reset. The loop delay runs on currents
-mirrored from I0, so most of it scales with the ramp and enters the trimmed
-slope.
+where C0 = 1 pF, VREF = 0.4 V and p = 1. The loop delay of the comparator,
+one-shot and reset is a + b/I0(T), where a is its fixed part and b/I0 the
+part that runs on the currents which the comparator and one-shot mirror from
+I0.
+The second part scales with the ramp and enters the trimmed slope. At tt the
+loop bench reads a delay of 2.24 us at -40 C and 1.80 us at +40 C, about 4%
+of the period, on the schematic comparator, one-shot and timing capacitor
+(model bench at commit 1c29be1), and the fit gives a = 0.20 us and
+b = 16.7 fC.
 
 The blocks of the macro are shown below.
 
@@ -933,7 +938,7 @@ The limitations below apply to the figures of this datasheet.
 - The noise and jitter figures are estimates from .noise, because ngspice has
   no periodic noise analysis.
 - WINDOW below 4 gives the window of WINDOW = 4 (Section 3).
-- The model is judged at -40 C and +40 C only, and the model sweep is
-  fitted on the schematic cells.
+- The model is judged at -40 C and +40 C, and at -20, 0 and +30 C outside
+  its fit. The model sweep is fitted on the schematic cells.
 - The start-up leg draws 3.9 nA after start, above its budget line of
   0.01 nA (Section 9).

@@ -742,13 +742,16 @@ supply current.
 The SystemVerilog model (model/sunchill_model.sv) writes the oscillator
 period as::
 
-    period = C0·VREF/(P·I0(T))·(1 + ε(T)) + τ_fixed,
-    I0(T)  = I0_REF·(T/T_REF)/(1 + A1·dT + A2·dT²),   ε(T) = EPS_REF + EPS_SLOPE·dT
+    tau   = C0·VREF/(P·I0(T)) + a + b/I0(T),
+    I0(T) = I0_REF·(T/T_REF)/(1 + A1·dT + A2·dT²)
 
 with dT = T - T_REF and T_REF = 300.15 K, and it counts its OSC edges through
-rtl/sunchill_ctrl.sv. The model bench (benches/model.py) fits it at the corner
-that it runs at, from block simulations at that corner only, and
-sunchill/model_fit.py holds the fit. No figure of the whole loop enters it.
+rtl/sunchill_ctrl.sv. The loop delay a + b/I0(T) has a fixed part a
+(DELAY_A, in s) and a part b/I0 (DELAY_B, in C) that runs on the currents
+which the comparator and one-shot mirror from I0. The model bench
+(benches/model.py) fits the model at the corner that it runs at, from block
+simulations at that corner only, and sunchill/model_fit.py holds the fit. No
+figure of the whole loop enters it.
 
 1. ptat_core alone is run at -40 C, 27 C and +40 C with the core bench's
    loads (copies of the VBP devices, ICHG held at 0.2 V through 10 kOhm). The
@@ -758,35 +761,43 @@ sunchill/model_fit.py holds the fit. No figure of the whole loop enters it.
    C0 ramp. The drop of the current that the core delivers gives the
    capacitance of its own output node.
 3. The comparator, one-shot and timing capacitor are closed as in the loop
-   bench, at the corner's supply, and fed the fitted I0(T) of each of the
-   three temperatures as charging and bias current. The period of the last
-   two cycles and the RAMP capacitance (current over slope) are read.
-4. C0 is the RAMP capacitance plus the core's output capacitance. The loop
-   delay is the loop period less the time to charge the RAMP capacitance to
-   VREF, and EPS_REF, EPS_SLOPE and TAU_FIXED follow exactly through the
-   three points.
+   bench, at the corner's supply, and fed the fitted I0(T) at -40, -30, -10,
+   +10 and +40 C as charging and bias current. The period of the last two
+   cycles and the RAMP capacitance (current over slope) are read.
+4. The loop delay at each of the five points is the period less the time to
+   charge that point's RAMP capacitance to VREF at its own slope. a and b are
+   fitted to the five delays by least squares, and the worst residual is
+   printed as fit_residual_us. A fit whose delay is not positive somewhere
+   from -60 C to +60 C is refused.
+5. C0 is the mean RAMP capacitance plus the core's output capacitance.
 
-The bench then runs the model in Icarus at -40 C and +40 C, takes its
-frequency from ten periods of OSC and checks it against the equation
-within 1e-6, so that the parameters are known to have reached the model. The
-whole loop (sunchill_osc) runs at the same two temperatures as the
-calibration bench runs it, until two windows of eight periods agree within
-0.01%. agreement_pct is the worse of the two frequency errors of the model.
+The bench then runs the model in Icarus at -40 C and +40 C, and at -20 C,
+0 C and +30 C, where neither the core nor the loop runs of the fit are made.
+It takes the model's frequency from ten periods of OSC and checks it against
+the equation within 1e-6, so that the parameters are known to have reached
+the model. The whole loop (sunchill_osc) runs at the same five temperatures
+as the calibration bench runs it, until two windows of eight periods agree
+within 0.01%. agreement_pct is the worst frequency error of the model at
+±40 C (row model_agreement), and off_fit_pct the worst at -20, 0 and +30 C
+(row model_agreement_off_fit, an own row with the specification's 1%).
 
-At tt the delay is close to a constant 4.4% to 4.5% of the ramp at all three
-fitted temperatures, so the split between ε and τ_fixed is poorly set by three
-points. The exact fit trades a negative ε (about -0.1) against a τ_fixed of
-5.8 to 7.2 us, and only their sum is meaningful. The split must not be read as
-a comparator or one-shot delay.
+In the runs of Section 5.2 the loop delays that the fit reads at tt run from
+2.240 us at -40 C to 1.799 us at +40 C, and the fitted a = 0.201 us and b = 16.69 fC give 2.251 us
+and 1.811 us there. The delay is therefore about 11% fixed and 89% mirrored
+from I0 at 27 C. The worst residual is 0.011 to 0.013 us at every corner, a
+bow that is largest at the two ends and at -10 C and that b/I0 alone does not
+follow. It is 0.03% of the period.
 
 5.2 Agreement
 -------------
 
 The agreement at each corner is given below, as `signoff sim
-signoff/sunchill.toml model --corner CORNER` printed it on 2026-12-24. In
-every run the whole loop and the core runs simulated the extracted ptat_core,
-and the loop runs the schematics of the other three cells. Frequencies are
-in kHz, and the model's are from the Icarus run.
+signoff/sunchill.toml model --corner CORNER` printed it at commit 1c29be1. In
+every run the whole loop and the core runs simulated the extracted ptat_core
+as it stood in the tree at that commit (the first-cut core), and the loop
+runs the schematics of the other three cells. Frequencies are in kHz, and the
+model's are from the Icarus run. The judged temperatures of the
+specification's row are given first.
 
 .. list-table::
    :header-rows: 1
@@ -800,12 +811,12 @@ in kHz, and the model's are from the Icarus run.
      - ff_hot, -40 C
      - ff_hot, +40 C
    * - Model (Icarus)
-     - 18.342
-     - 23.327
-     - 14.834
-     - 18.876
-     - 23.513
-     - 29.887
+     - 18.338
+     - 23.321
+     - 14.831
+     - 18.872
+     - 23.507
+     - 29.881
    * - Whole loop (extracted core)
      - 18.346
      - 23.308
@@ -814,16 +825,74 @@ in kHz, and the model's are from the Icarus run.
      - 23.503
      - 29.845
    * - Model error
-     - -0.025%
-     - +0.084%
-     - -0.081%
-     - +0.035%
-     - +0.043%
-     - +0.144%
+     - -0.0466%
+     - +0.0593%
+     - -0.0985%
+     - +0.0127%
+     - +0.0155%
+     - +0.1220%
 
-The row model_agreement (specification limit 1%) reads 0.084% at tt, 0.081%
-at ss_cold and 0.144% at ff_hot. The fitted parameters of the same runs are
-given below.
+The row model_agreement (specification limit 1%) reads 0.0593% at tt,
+0.0985% at ss_cold and 0.1220% at ff_hot. The same runs at the temperatures
+outside the fit are given below, in the same units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - Corner
+     - Figure
+     - -20 C
+     - 0 C
+     - +30 C
+   * - tt
+     - Model (Icarus)
+     - 19.635
+     - 20.898
+     - 22.728
+   * - tt
+     - Whole loop (extracted core)
+     - 19.623
+     - 20.880
+     - 22.713
+   * - tt
+     - Model error
+     - +0.0603%
+     - +0.0835%
+     - +0.0660%
+   * - ss_cold
+     - Model (Icarus)
+     - 15.884
+     - 16.908
+     - 18.391
+   * - ss_cold
+     - Whole loop (extracted core)
+     - 15.884
+     - 16.904
+     - 18.388
+   * - ss_cold
+     - Model error
+     - -0.0006%
+     - +0.0255%
+     - +0.0177%
+   * - ff_hot
+     - Model (Icarus)
+     - 25.165
+     - 26.779
+     - 29.120
+   * - ff_hot
+     - Whole loop (extracted core)
+     - 25.133
+     - 26.738
+     - 29.082
+   * - ff_hot
+     - Model error
+     - +0.1280%
+     - +0.1515%
+     - +0.1308%
+
+The row model_agreement_off_fit (1%) reads 0.0835% at tt, 0.0255% at ss_cold
+and 0.1515% at ff_hot. The fitted parameters of the same runs are given below.
 
 .. list-table::
    :header-rows: 1
@@ -853,31 +922,40 @@ given below.
      - 36.2 fF
      - 39.0 fF
      - 34.2 fF
-   * - EPS_REF
-     - -0.11206
-     - -0.09507
-     - -0.12768
-   * - EPS_SLOPE
-     - -4.198e-4 /K
-     - -3.665e-4 /K
-     - -4.693e-4 /K
-   * - TAU_FIXED
-     - 6.626 us
-     - 7.170 us
-     - 5.771 us
+   * - a (DELAY_A)
+     - 0.201 us
+     - 0.236 us
+     - 0.157 us
+   * - b (DELAY_B)
+     - 16.69 fC
+     - 17.50 fC
+     - 15.87 fC
+   * - Loop delay read, -40 C to +40 C
+     - 2.240 to 1.799 us
+     - 2.601 to 2.088 us
+     - 1.860 to 1.492 us
+   * - Worst residual of the fit
+     - 0.0125 us
+     - 0.0129 us
+     - 0.0107 us
    * - CPU time of the bench
-     - 71 s
-     - 68 s
-     - 67 s
+     - 148 s
+     - 143 s
+     - 179 s
+
+The bench took 86 s of CPU time at tt with the earlier form (three loop runs
+and whole-loop runs at ±40 C only) in the same tree, so the two extra loop
+runs and three extra whole-loop runs cost 61 s at tt. At ss_cold and ff_hot
+the two corners ran side by side on two cores.
 
 The planted slip bias_leg_on_r0 wires the source of M21, the VBP leg's copy
 of M2, to VR0 in the schematic and the layout script alike. The patched
 layout matches the patched schematic in LVS (`signoff run
-signoff/ptat_core.toml --only lvs` on a patched copy). ICHG falls to 6.594 nA
-at tt, which the fit follows, but the slow bias of the comparator and
-one-shot is seen by the whole loop only, and model_agreement reads 2.03% at
-tt, 1.85% at ss_cold and 2.22% at ff_hot, so the fault is caught at every
-corner.
+signoff/ptat_core.toml --only lvs` on a patched copy). With the earlier form
+of the model, ICHG fell to 6.594 nA at tt, which the fit follows, but the slow
+bias of the comparator and one-shot is seen by the whole loop only, and
+model_agreement read 2.03% at tt, 1.85% at ss_cold and 2.22% at ff_hot. The
+slip has not been run against the present form.
 
 5.3 Sweep of the model
 ----------------------
@@ -890,8 +968,9 @@ and trims the counts at -20 C and +30 C with the product's calibration code
 and the kit's K_TC. The table goes to build/model_sweep/model_sweep.csv and a
 summary to build/model_sweep/summary.txt. The schematic core's output node
 holds about 26 fF against 36 fF extracted at tt, which moves the period by
-about 1% and is removed by the trim. The worst errors of the run on
-2026-12-24 are given below. Every figure is from the model.
+about 1% and is removed by the trim. The worst errors of the run at commit
+1c29be1, with the schematic of the first-cut ptat_core then in the tree, are
+given below. Every figure is from the model.
 
 .. list-table::
    :header-rows: 1
@@ -903,25 +982,30 @@ about 1% and is removed by the trim. The worst errors of the run on
      - Linear, -40 to +40 C
      - Linear, -55 to +40 C
    * - tt
-     - 0.098 C at +5 C
-     - 0.098 C at +5 C
+     - 0.103 C at +40 C
+     - 0.175 C at -52 C
      - 0.935 C at -40 C
-     - 1.940 C at -55 C
+     - 2.068 C at -55 C
    * - ss_cold
-     - 0.105 C at +20 C
-     - 0.110 C at -55 C
-     - 0.937 C at -39 C
-     - 2.025 C at -55 C
+     - 0.113 C at +3 C
+     - 0.229 C at -54 C
+     - 0.965 C at -40 C
+     - 2.104 C at -55 C
    * - ff_hot
-     - 0.086 C at +5 C
-     - 0.099 C at -55 C
-     - 0.850 C at -40 C
-     - 1.800 C at -55 C
+     - 0.094 C at -35 C
+     - 0.192 C at -54 C
+     - 0.971 C at -40 C
+     - 2.087 C at -55 C
 
-No corner failed. The run took 157 s of CPU time for 18 ngspice runs and
-three Icarus runs of 96 conversions each, and 2 min 39 s of wall time. The
-RTL count differs from the floor of f/4 over the 1 s window by one count in
-157 of the 288 conversions, since the window opens and closes at any phase
+No corner failed. The run took 258 s of CPU time for 24 ngspice runs and
+three Icarus runs of 96 conversions each, and 4 min 22 s of wall time. The
+fit gave a = 0.201, 0.236 and 0.157 us and b = 16.69, 17.50 and 15.87 fC at
+tt, ss_cold and ff_hot, with worst residuals of 0.0125, 0.0130 and 0.0107 us.
+Below -40 C the model's I0(T) and b/I0 are both extrapolated.
+The errors from -55 C are about twice those of the earlier form (0.098 to
+0.110 C at commit e116f97), and the cause has not been examined. The RTL
+count differs from the floor of f/4 over the 1 s window by one count in 163
+of the 288 conversions, since the window opens and closes at any phase
 of the divided clock. The model's nonlinear error stays near 0.1 C, below the
 0.24 C that the calibration bench reads on the whole loop at tt. The model's
 I0(T) holds only the curvature that its three fit points give it, so the
@@ -963,6 +1047,31 @@ The failures below were met while the model bench and the sweep were built.
      - DONE of the previous conversion was still high when the testbench
        waited for it.
      - The testbench waits for DONE to fall before it waits for it to rise.
+   * - The earlier form, period = C0·VREF/(P·I0)·(1 + ε(T)) + τ_fixed, fitted
+       ε = -0.112 and τ_fixed = 6.63 us at tt, against a loop delay of 1.80
+       to 2.24 us read on the loop bench.
+     - Three parameters went exactly through three loop runs, and a delay
+       that nearly scales with the ramp lets ε and τ_fixed trade against
+       each other. Two of the fit temperatures were also the judged ones.
+     - The delay is a + b/I0(T), fitted by least squares to five loop runs
+       with the residual printed, and the model is also judged at -20, 0
+       and +30 C. The fitted delay is 2.25 to 1.81 us at tt.
+   * - The fit with no loop points gave numpy's empty-mean warnings before it
+       failed.
+     - The capacitances were averaged before the number of points was
+       checked.
+     - The number of points is checked first.
+   * - The first test case of a delay that turns negative only beyond the
+       loop points (a = 3.0 us, b = -25.5 fC) was already negative at -40 C.
+     - b/I0 was sized at -60 C's current instead of -40 C's.
+     - a = 2.55 us and b = -20 fC, positive from -40 C up and negative at
+       -60 C.
+   * - With the new defaults of the model (a = 0.2 us, b = 17 fC), the logic
+       bench's range cases would have run at 10.34 kHz and 199 kHz instead of
+       the range ends, and the saturation case would not have saturated.
+     - Their I0_REF values were set for the earlier default of an 8% delay.
+     - I0_REF is 4.1784 nA and 86.875 nA for 10.000 kHz and 200.0 kHz, and
+       the saturation case sets a = b = 0 for a 40 ns period.
 
 6. Failures met in the whole conversion
 =======================================

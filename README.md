@@ -12,13 +12,15 @@ cascoded mirror charges the timing capacitor C0 with it, a two-stage nanoamp
 comparator ends each ramp at VREF = 0.4 V, and a current-starved one-shot
 discharges C0. The oscillator period is
 
-    tau = C0 * VREF / (p * I0 - I_OS)
+    tau = C0 * VREF / (p * I0(T)) + a + b / I0(T)
 
-where I_OS stands for the delays of the loop. The conversion control divides
-the oscillator by 4 and counts its edges during a window of reference-clock
-cycles. Calibration code outside the macro turns the count D into temperature
-with the nonlinear two-point trim D = k·T' + b, T' = T/(1 + K_TC·(T - T0)),
-with k and b solved per part at -20 C and +30 C and one K_TC for the kit.
+where a is the fixed part of the loop delay and b/I0 the part that runs on
+the currents which the comparator and one-shot mirror from I0. The
+conversion control divides the oscillator by 4 and counts its edges during a
+window of reference-clock cycles. Calibration code outside the macro turns
+the count D into temperature with the nonlinear two-point trim
+D = k·T' + b, T' = T/(1 + K_TC·(T - T0)), with k and b solved per part at
+-20 C and +30 C and one K_TC for the kit.
 
 ## 1. Block diagram
 
@@ -333,10 +335,13 @@ configuration of kind block (the 'tool:' row of signoff/pending). The flow
 bench (flow/run_flow.py) runs the kit's stock OpenROAD flow on sky130hd at
 the slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty corners
 with a 5% derate, and times each corner in its own session. The model bench
-(benches/model.py) fits the model's I0(T) from the core at -40, 27 and +40 C
-and its loop delay from the comparator, one-shot and timing capacitor fed the
-fitted current, runs the model in Icarus, and compares its frequency with the
-whole loop at -40 C and +40 C.
+(benches/model.py) fits the model's I0(T) from the core at -40, 27 and +40 C.
+It then feeds the fitted current to the comparator, one-shot and timing
+capacitor at -40, -30, -10, +10 and +40 C, and fits a and b of the period law
+to the five loop delays by least squares, with the worst residual printed.
+The model runs in Icarus, and its frequency is compared with the whole loop
+at -40 C and +40 C (model_agreement) and at -20, 0 and +30 C, outside the fit
+(model_agreement_off_fit).
 
 The core bench holds ptat_core alone. It loads VBP with copies of the five
 devices that the comparator and one-shot hang on it, at their ramp-state
