@@ -41,9 +41,9 @@ The converter ptat_core is a 2:1 nfet_01v8 pair over R0 (res_high_po, ten
 segments of 0.35 um by 210 um, 2.10 MOhm at 27 C) with nfet cascodes on both
 pair drains, a cascoded pfet mirror, a leaky start-up leg that a core mirror
 switches off, a cascoded output mirror and a bias leg (VBP) for the
-comparator and one-shot. The comparator has a PMOS input pair with an NMOS
-mirror load and a common-source second stage, and RAMP crossing VREF trips it
-through the NMOS. The one-shot holds the reset switch of C0 while the
+comparator and one-shot. The comparator has a PMOS input pair on a cascoded
+tail with an NMOS mirror load and a common-source second stage, and RAMP
+crossing VREF trips it through the NMOS. The one-shot holds the reset switch of C0 while the
 comparator output is low and stretches it by at most 50 ns. sunchill_ctrl is
 synthesised on sky130_fd_sc_hd.
 
@@ -633,7 +633,9 @@ reasons are listed below.
      - 1.5 V to 1.95 V. At ss, -40 C the nfet_01v8 Vgs is about 0.6 V and the
        pfet_01v8 Vsg 0.85 V to 0.93 V in weak inversion, so the core's worst
        branch needs about 1.25 V, and no branch stacks two diode-connected
-       devices. The comparator tail stays uncascoded for the same reason.
+       devices. The comparator's tail has a low-voltage cascode biased from
+       VBP inside the comparator, and its input pair is sized for a low Vsg
+       to make room for it (Section 8.1 of the design notes).
    * - Pair drains
      - uncascoded
      - nfet_01v8 cascodes on both pair drains. Over the wider supply range an

@@ -1562,3 +1562,222 @@ conversion run after the replay, the CI run at commit c2ebec3 took 33 min
 20 s of wall time and 102 CPU-minutes, with the whole bench at tt running
 for 27.9 minutes. Running that conversion beside the replay brought the job
 to 27 min 9 s, inside its 30-minute aim.
+
+8. Failures met in the repairs
+==============================
+
+Each failure below was met while the loop's supply sensitivity was repaired.
+The cause and the fix follow each one.
+
+8.1 Comparator tail
+-------------------
+
+The first-stage tail M1 (2·I0 from VBP) is cascoded by M10, a pfet of four
+fingers of 2 um at L = 0.5 um. Its gate VCP is made inside the comparator, so
+the ports stay as they were. M11 (W = 1 um, L = 8 um on VBP, the size of M8)
+feeds about I0/2 into the nfet diode M12, M13 mirrors about half of it into
+the weak pfet diode M14 (W = 1 um, L = 16 um), and VCP sits one Vsg of M14
+below VDD. M1 keeps the difference between the Vsg of M14 and that of M10
+across it, about 5 VT, at every supply. The input pair moved from W = 2 um,
+L = 0.5 um to four 2 um fingers at L = 0.35 um, whose lower Vsg (0.78 V
+against 0.89 V at ss_cold) makes room for the two tail devices. Averaged over
+eight periods of the settled loop at tt, the comparator now draws 26.69 nA
+against 20.65 nA before, inside its 40 nA line, and the analog loop 82.52 nA
+(0.149 uW) on the schematic cells (`make power-branches` at commit 5ad9d20 and
+at commit e116f97).
+
+The headroom at ss_cold (1.5 V, -40 C) with INP = INN = 0.5 V, the worst
+input state, is given below. It comes from a transient of the schematic
+comparator biased by the extracted core, read 2.95 ms after a 1 ms supply
+ramp, with the model's vdsat and VT = 20.1 mV. With INP = INN = 0 V the
+cascode has 583 mV, and the tail current moves by 0.12% between the two
+states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - Device
+     - Role
+     - Vds
+     - Vds - vdsat
+     - Vds/VT
+   * - M1
+     - tail, 14.35 nA
+     - 118.8 mV
+     - 75.7 mV
+     - 5.9
+   * - M10
+     - tail cascode
+     - 97.3 mV
+     - 62.8 mV
+     - 4.8
+   * - M11
+     - bias source on VBP
+     - 965 mV
+     - 927 mV
+     - 48
+   * - M12
+     - nfet diode
+     - 535 mV
+     - 499 mV
+     - 27
+   * - M13
+     - nfet mirror into VCP
+     - 486 mV
+     - 451 mV
+     - 24
+   * - M14
+     - pfet diode, sets VCP
+     - 1014 mV
+     - 977 mV
+     - 50
+
+From 1.5 V to 1.95 V the tail current now moves by 0.12% at tt, 0.22% at
+ss_cold and 0.10% at ff_hot, against 1.50% at tt before (same scratch
+transient, INP = INN = 0.4 V).
+
+The supply bench was run one corner at a time (`signoff sim
+signoff/sunchill.toml supply --corner X`) on the extracted core, with
+timing_cap, comparator and oneshot from their schematics, at commit 38119db
+(before) and 5ad9d20 (after). Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Before
+     - After
+     - Change
+   * - tt
+     - 2.6385 C/V
+     - 2.4525 C/V
+     - -0.186 C/V
+   * - ss_cold
+     - 2.5054 C/V
+     - 2.3372 C/V
+     - -0.168 C/V
+   * - ff_hot
+     - 2.7816 C/V
+     - 2.5869 C/V
+     - -0.195 C/V
+
+The loop's own rows from the same two commits (loop and leakage benches,
+schematic comparator) are given below. Every row is met before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - loop_stretch
+     - loop_supply_delay
+     - ramp_leakage
+   * - tt
+     - 32.3 ns, 30.5 ns
+     - -0.046 us/V, -0.031 us/V
+     - 9.31 ppm, 9.31 ppm
+   * - ss_cold
+     - 41.4 ns, 41.3 ns
+     - -0.071 us/V, -0.035 us/V
+     - 0.158 ppm, 0.158 ppm
+   * - ff_hot
+     - 31.0 ns, 29.6 ns
+     - -0.033 us/V, -0.023 us/V
+     - 33.9 ppm, 33.9 ppm
+
+The loop starts at every corner. The startup bench gives 14.84 kHz at
+ss_cold without mismatch and 14.29 and 14.72 kHz on two mismatch samples
+(`--samples 2`), 22.54 kHz at tt and 29.85 kHz at ff_hot.
+
+The repair was expected to remove 0.56 C/V and removed about 0.19 C/V. Whole
+loops of 2 ms at tt on the extracted core, with the fixture's tolerances and
+the mean of the last 19 periods, show why. From 1.5 V to 1.95 V the period
+shortened by 140.7 ns with the first cut, by 126.4 ns with M1 replaced by an
+ideal copy of its current at a fixed Vsd, by 126.4 ns with the cascode on the
+old pair, and by 131.0 ns with the cascode on the new pair. The tail is
+therefore worth 0.27 C/V in the whole loop, the cascode takes all of it, and
+the wider pair gives 0.09 C/V back. The rest of the comparator's supply
+dependence is in its second stage (below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The cascode did not fit on the first-cut pair. At ss_cold, 1.5 V,
+       INP = INN = 0.5 V, TAIL sat 105 mV below VDD, which left M10 14 mV.
+     - The pair's Vsg of 0.89 V at W = 2 um, L = 0.5 um.
+     - Pair of four 2 um fingers at L = 0.35 um (Vsg 0.78 V), which leaves
+       216 mV for M1 and M10.
+   * - The first VCP bias left M1 only 15 mV at ss_cold.
+     - M14 at W = 0.42 um, L = 8 um sat below a cascode of 2 um fingers at
+       L = 1 um in Vsg, since the kit's pfet threshold there is about 0.15 V
+       higher.
+     - M10 short and wide (L = 0.5 um, four 2 um fingers), M14 at L = 16 um
+       and I0/4.
+   * - A pair at L = 0.25 um (Vsg 0.71 V, the most headroom) read about
+       0.05 C/V more than L = 0.35 um in the whole loop. The delay from the
+       crossing to OSC fell by 15.0 ns from 1.5 V to 1.95 V, against 11.8 ns.
+     - Most likely the shorter pair's lower gain, so FIRST passes more
+       slowly through the level at which M6 outruns M7, which M6's DIBL
+       moves with VDD.
+     - L = 0.35 um, with 97 mV left to M10 in the worst input state.
+   * - The wider pair gave back 0.09 C/V. The reset pulse now shortens by
+       2.9 ns from 1.5 V to 1.95 V, where it lengthened by 3.9 ns with the
+       old pair and the same cascode.
+     - Not isolated. It lies in the comparator's recovery after the reset
+       (OSC rising to OUT back above 0.55 V), which takes 185.8 ns at 1.5 V
+       and 178.9 ns at 1.95 V, against 201.3 ns and 201.1 ns with the old
+       pair.
+     - Kept, since the old pair has no room for the cascode at ss_cold.
+   * - With an ideal tail the delay from the crossing to OSC still fell by
+       12 ns from 1.5 V to 1.95 V at tt (0.2 C/V).
+     - M6's drain sits at VDD until the trip, and its DIBL lowers the FIRST
+       level at which OUT leaves VDD by 3.6 mV over the supply range (loop
+       bench fixture, scratch run).
+     - Open. A cascode on M6, or M4 to M6 at a longer L together, would
+       remove it.
+
+The benches run for this repair took the CPU times below (user time of each
+`signoff sim` at one corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply, before
+     - 90 s
+     - 84 s
+     - 108 s
+   * - supply, after
+     - 87 s
+     - 90 s
+     - 129 s
+   * - loop, before
+     - 39 s
+     - 43 s
+     - 43 s
+   * - loop, after
+     - 59 s
+     - 47 s
+     - 51 s
+   * - leakage, before and after
+     - 4 s
+     - 4 s
+     - 4 s
+   * - startup, after (no mismatch)
+     - 31 s
+     - 21 s, 48 s for two samples
+     - 37 s
+   * - make power-branches, after
+     - 27 s
+     -
+     -
