@@ -8,30 +8,14 @@ SUNCHILL ptat_core start-up, supply and step testbench
 * which is the size of the supply effect being measured.
 .options reltol=1e-5 abstol=1e-15 method=gear gmin=1e-15
 
-* ----------------------------------------------------------------------------
-* VBP load, every device that the comparator and one-shot hang on VBP
-* ----------------------------------------------------------------------------
-
-* The devices are copies of comparator M1, M7, M8 and oneshot M1, M4, with
-* their drains and sources where they sit while C0 charges (OUT high, RST
-* low). Copies rather than the two cells keep this bench on ptat_core alone,
-* so that the drawn core can be signed off by itself.
-.subckt vbp_load vdd vbp
-vtail  tail  0    1.0
-vp1    p1    0    {vdd - 0.45}
-xtail  tail  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=4   W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xload  vdd   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=4   W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xfb    vdd   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=8   W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin    0     vbp  p1   vdd sky130_fd_pr__pfet_01v8 L=1   W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrip  vdd   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-.ends
+.include benches/vbp_load.spice
 
 * ----------------------------------------------------------------------------
 * Start-up copy, 1 ms ramp to the corner supply
 * ----------------------------------------------------------------------------
 vsup   sup   0     pwl(0 0 1m {vdd})
 rsup   sup   vdd   10
-xcore  vdd   0     ichg vbp ptat_core
+xcore  vdd   0     vdd   ichg vbp ptat_core
 xload  vdd   vbp   vbp_load
 cchg   ichg  0     1p
 rchg   ichg  hold  10k
@@ -50,7 +34,7 @@ xrep   rep_dm rep_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1
 * ----------------------------------------------------------------------------
 vstep    sup2   0      pwl(0 0 1m 1.8 2.0m 1.8 2.01m 1.5 2.6m 1.5 2.61m 1.8 3.2m 1.8 3.21m 1.95)
 rsup2    sup2   vdd2   10
-xsupply  vdd2   0      ichg2 vbp2 ptat_core
+xsupply  vdd2   0      vdd2   ichg2 vbp2 ptat_core
 xload2   vdd2   vbp2   vbp_load
 cchg2    ichg2  0      1p
 rchg2    ichg2  hold2  10k

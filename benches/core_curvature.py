@@ -74,7 +74,7 @@ DECK = """\
 * ----------------------------------------------------------------------------
 vsupply  vsource  0     pwl(0 0 {ramp} {vdd})
 rsupply  vsource  vdd   10
-xcore    vdd      0     ichg vbp ptat_core
+xcore    vdd      0     vdd   ichg vbp ptat_core
 vchg     ichg     0     {ichg}
 xload    vbp      vbp   vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

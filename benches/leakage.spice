@@ -13,7 +13,7 @@ SUNCHILL RAMP leakage against the charging current
 vsup   sup    0     pwl(0 0 1m {vdd})
 rsup   sup    vdd   10
 
-xcore  vdd    0     ichg vbp ptat_core
+xcore  vdd    0     vdd   ichg vbp ptat_core
 vchg   ichg   0     {vref - 50m}
 
 vramp  ramp   0     {vref - 50m}

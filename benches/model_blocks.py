@@ -52,7 +52,7 @@ CORE_DECK = """\
 
 vsup   sup   0     pwl(0 0 1m {vdd})
 rsup   sup   vdd   10
-xcore  vdd   0     out  vbp ptat_core
+xcore  vdd   0     vdd   out  vbp ptat_core
 xload  vdd   vbp   vbp_load
 vsense out   ichg  0
 cchg   ichg  0     1p
@@ -171,10 +171,10 @@ endmodule
 
 
 def _vbp_load():
-    text = (ROOT / "benches" / "core.spice").read_text()
+    text = (ROOT / "benches" / "vbp_load.spice").read_text()
     match = re.search(r"^\.subckt vbp_load .*?^\.ends", text, re.M | re.S)
     if match is None:
-        raise RunError("benches/core.spice has no vbp_load subcircuit")
+        raise RunError("benches/vbp_load.spice has no vbp_load subcircuit")
     return match.group(0)
 
 

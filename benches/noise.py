@@ -99,7 +99,7 @@ SUNCHILL ptat_core output current noise at {corner}
 * ----------------------------------------------------------------------------
 vsupply  vsource  0      dc {{vdd}} ac 1
 rsupply  vsource  vdd    10
-xcore    vdd      0      ichg    vbp   ptat_core
+xcore    vdd      0      vdd     ichg    vbp   ptat_core
 vchg     ichg     0      0.2
 hsense   sense    0      vchg    1
 vramp    ramp     0      0.2
@@ -176,7 +176,7 @@ SUNCHILL comparator input-referred noise at its trip point at {corner}
 * ----------------------------------------------------------------------------
 vsupply  vsource  0      dc {{vdd}}
 rsupply  vsource  vdd    10
-xcore    vdd      0      ichg    vbp   ptat_core
+xcore    vdd      0      vdd     ichg    vbp   ptat_core
 vchg     ichg     0      0.2
 vref     inn      0      dc {{vref}} ac 1
 xcmp     vdd      0      inp     inn   vbp   cmp  comparator

@@ -4,8 +4,8 @@
 
 .subckt sunchill_osc VDD VSS VREF OSC
 
-* converter and its bias
-xcore VDD VSS RAMP VBP ptat_core
+* converter and its bias, enabled while the macro has no power-down
+xcore VDD VSS VDD RAMP VBP ptat_core
 
 * timing capacitor and reset switch
 xcap VSS RAMP RST RSTB timing_cap

@@ -11,6 +11,7 @@ E {}
 T {Ports} -400 -860 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -770 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -680 0 0 {name=p5 lab=EN}
 C {devices/opin.sym} -400 -740 0 0 {name=p3 lab=ICHG}
 C {devices/opin.sym} -400 -710 0 0 {name=p4 lab=VBP}
 T {Core, branch A} -60 -700 0 0 0.4 0.4 {}
@@ -34,8 +35,8 @@ C {devices/lab_pin.sym} 20 -570 0 0 {name=l3 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {mirror unit, two of W=4 L=16 interdigitated with M6 and M16 for matching} 60 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M7
-L=1
-W=64
+L=0.25
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,7 +52,7 @@ C {devices/lab_pin.sym} 20 -430 0 0 {name=l5 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l7 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {cascode, W=64 for a low Vsg, L=1 as L=0.5 shows impact ionization} 60 -440 0 0 0.25 0.25 {}
+T {cascode, W=8 L=0.25 keeps the drain and overlap capacitance small and the Vsg low} 60 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3
 L=4
 W=64
@@ -111,8 +112,8 @@ C {devices/lab_pin.sym} 320 -570 0 0 {name=l19 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 320 -600 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {mirror unit, two of W=4 L=16} 360 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M8
-L=1
-W=64
+L=0.25
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -452,8 +453,8 @@ C {devices/lab_pin.sym} 1520 -570 0 0 {name=l97 sig_type=std_logic lab=OUT_MID}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l98 sig_type=std_logic lab=VDD}
 T {output mirror, two units of W=4 L=16, p = 1} 1560 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M17
-L=1
-W=64
+L=0.25
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -528,87 +529,6 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=l124 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {copy of M2, I0} 2160 -40 0 0 0.25 0.25 {}
-T {Start-up leg} 2340 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=M26
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -630 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 -600 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 -570 0 0 {name=l129 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2420 -600 0 0 {name=l130 sig_type=std_logic lab=VDD}
-T {off leaker, holds ARM high while the core is off} 2460 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -430 0 0 {name=l131 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2400 -370 0 0 {name=l132 sig_type=std_logic lab=VDD}
-T {about 32 fF, lifts ARM with the supply ramp} 2460 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M24
-L=2
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -230 0 0 {name=l133 sig_type=std_logic lab=VPM}
-C {devices/lab_pin.sym} 2380 -200 0 0 {name=l134 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2420 -170 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 -200 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {injector, L=2 keeps its off leakage in pA} 2460 -240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M25
-L=8
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l137 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l138 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {copy of M2, sinks I0 from ARM once the pair conducts} 2460 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=M27
-L=16
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2720 -630 0 0 {name=l900 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 -600 0 0 {name=l901 sig_type=std_logic lab=VPM}
-C {devices/lab_pin.sym} 2720 -570 0 0 {name=l902 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2720 -600 0 0 {name=l903 sig_type=std_logic lab=VDD}
-T {mirror pull-up of about I0/2 plus the injection, so ARM falls only once the pair carries half of it} 2760 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=M5B
 L=16
 W=4
@@ -666,3 +586,290 @@ C {devices/lab_pin.sym} 1480 -850 0 0 {name=l910 sig_type=std_logic lab=VPM}
 C {devices/lab_pin.sym} 1520 -820 0 0 {name=l911 sig_type=std_logic lab=OUT_MID}
 C {devices/lab_pin.sym} 1520 -850 0 0 {name=l912 sig_type=std_logic lab=VDD}
 T {second unit of M16} 1560 -890 0 0 0.25 0.25 {}
+T {Start-up leg} 2340 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=M30
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -630 0 0 {name=l2001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l2002 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2420 -570 0 0 {name=l2003 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2420 -600 0 0 {name=l2004 sig_type=std_logic lab=VDD}
+T {sense mirror diode} 2460 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=M31
+L=8
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -630 0 0 {name=l2005 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l2006 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2720 -570 0 0 {name=l2007 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2720 -600 0 0 {name=l2008 sig_type=std_logic lab=VDD}
+T {three quarters of M30, so Y rises once V(R0) passes n VT ln(4/3), about 0.4 I0} 2760 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M28
+L=16
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l2009 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l2010 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l2011 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l2012 sig_type=std_logic lab=VSS}
+T {copy of M2 at I0/32, sets the sense scale} 2460 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M29
+L=16
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l2013 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l2014 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l2015 sig_type=std_logic lab=VR0}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l2016 sig_type=std_logic lab=VSS}
+T {copy of an M1 unit on VR0, I0/64 once the core runs, lowers I0 by about 1.5%} 2760 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=M32
+L=18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -230 0 0 {name=l2017 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l2018 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 2720 -170 0 0 {name=l2019 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 2720 -200 0 0 {name=l2020 sig_type=std_logic lab=VSS}
+T {holds Y low while the bias legs are off, when no sense current flows} 2760 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=M33
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -630 0 0 {name=l2021 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l2022 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3020 -570 0 0 {name=l2023 sig_type=std_logic lab=ARM_MID}
+C {devices/lab_pin.sym} 3020 -600 0 0 {name=l2024 sig_type=std_logic lab=VDD}
+T {NOR of Y and ENB drives ARM} 3060 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=M34
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -430 0 0 {name=l2025 sig_type=std_logic lab=ARM_MID}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=l2026 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 3020 -370 0 0 {name=l2027 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 3020 -400 0 0 {name=l2028 sig_type=std_logic lab=VDD}
+T {second series pfet of the NOR} 3060 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -200 0 0 {name=M35
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -230 0 0 {name=l2029 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l2030 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 3020 -170 0 0 {name=l2031 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 -200 0 0 {name=l2032 sig_type=std_logic lab=VSS}
+T {releases ARM once Y is high} 3060 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 0 {name=M36
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -230 0 0 {name=l2033 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 3280 -200 0 0 {name=l2034 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3320 -170 0 0 {name=l2035 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 -200 0 0 {name=l2036 sig_type=std_logic lab=VSS}
+T {holds ARM low with EN low} 3360 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M24
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l2037 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l2038 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l2039 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l2040 sig_type=std_logic lab=VSS}
+T {injector, fully on while ARM is high, L=2 keeps its off leakage in pA} 2460 -240 0 0 0.25 0.25 {}
+T {Enable} 3540 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -600 0 0 {name=M37
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -630 0 0 {name=l2041 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3580 -600 0 0 {name=l2042 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3620 -570 0 0 {name=l2043 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3620 -600 0 0 {name=l2044 sig_type=std_logic lab=VDD}
+T {EN inverter} 3660 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=M38
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -230 0 0 {name=l2045 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=l2046 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3620 -170 0 0 {name=l2047 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 -200 0 0 {name=l2048 sig_type=std_logic lab=VSS}
+T {EN inverter} 3660 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 0 {name=M39
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -630 0 0 {name=l2049 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3880 -600 0 0 {name=l2050 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3920 -570 0 0 {name=l2051 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 3920 -600 0 0 {name=l2052 sig_type=std_logic lab=VDD}
+T {holds the mirror off with EN low} 3960 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -600 0 0 {name=M41
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -630 0 0 {name=l2053 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 -600 0 0 {name=l2054 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 4220 -570 0 0 {name=l2055 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 4220 -600 0 0 {name=l2056 sig_type=std_logic lab=VDD}
+T {turns the comparator and one-shot bias off with EN low} 4260 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -200 0 0 {name=M40
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -230 0 0 {name=l2057 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 3880 -200 0 0 {name=l2058 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3920 -170 0 0 {name=l2059 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 -200 0 0 {name=l2060 sig_type=std_logic lab=VSS}
+T {holds the pair off with EN low} 3960 -240 0 0 0.25 0.25 {}
