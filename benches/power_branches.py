@@ -58,7 +58,8 @@ BRANCHES = (
     ("core_branch_b",  "Core, branch B",    ("XM6A", "XM6B", "XM8")),
     ("cascode_bias",   "Cascode bias legs", ("XM9", "XM14", "XM15")),
     ("vbp_bias",       "VBP bias leg",      ("XM23",)),
-    ("startup",        "Start-up leg",      ("XM26", "XM27", "XC1")),
+    ("startup",        "Start-up leg",      ("XM30", "XM31", "XM32", "XM33", "XM34", "XM42", "XM44", "XM46")),
+    ("enable",         "Enable",            ("XM37", "XM39", "XM41")),
     ("output_mirror",  "Output mirror",     ("XM16A", "XM16B", "XM17")),
 )
 INJECTOR = "XM24"
@@ -69,6 +70,7 @@ BUDGET = {
     "cascode_bias":  "10 nA",
     "vbp_bias":      "10 nA",
     "startup":       "≤ 0.01 nA after start",
+    "enable":        "leakage only with EN high",
     "output_mirror": "10 nA",
     "comparator":    "40 nA, two stages of 2·I0",
     "oneshot":       "≤ 15 nA, with the comparator edge's crowbar current",
@@ -436,8 +438,10 @@ def summary(result, per_device):
                   f"{BOUND_NA['oneshot']:.0f} nA.")
     if current["startup_na"] > BOUND_NA["startup"]:
         comparison += (f" The start-up leg exceeds its bound of {BOUND_NA['startup']} nA, because "
-                       f"its mirror pull-up M27 carries {per_device['XM27']:.3f} nA for as long as "
-                       f"the core runs. The injector M24, which the bound describes, draws "
+                       f"its level detector keeps the sense mirror M30, M31 running at "
+                       f"{per_device['XM30'] + per_device['XM31']:.3f} nA and the leaker M44 at "
+                       f"{per_device['XM44']:.3f} nA for as long as the core "
+                       f"runs. The injector M24, which the bound describes, draws "
                        f"{result['startup_injector_na']:.5f} nA (Section 2).")
     if current["oneshot_na"] > BOUND_NA["oneshot"]:
         comparison += f" The one-shot exceeds its bound of {BOUND_NA['oneshot']:.0f} nA."
@@ -487,8 +491,9 @@ gate-induced leakage that the sum leaves out.
 
 The start-up injector M24 draws {result['startup_injector_na']:.5f} nA from VPM. This current is part
 of branch B above, since VPM is fed through M6 and M8. The start-up leg's own
-supply current is that of its off leaker M26, its mirror pull-up M27 and its
-capacitor C1.
+supply current is that of its sense mirror M30, M31, of the leakers M32 and
+M44 and of the gates' pull-ups. The sense copy M29 returns its current through R0 and the sense
+copy M28 through VSS, so both are counted in M30 and M31.
 
 The current of each device on VDD is given below.
 

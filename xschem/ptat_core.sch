@@ -589,7 +589,7 @@ T {second unit of M16} 1560 -890 0 0 0.25 0.25 {}
 T {Start-up leg} 2340 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=M30
 L=8
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -602,8 +602,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -630 0 0 {name=l2001 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 -600 0 0 {name=l2002 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 2420 -570 0 0 {name=l2003 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l2002 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2420 -570 0 0 {name=l2003 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2420 -600 0 0 {name=l2004 sig_type=std_logic lab=VDD}
 T {sense mirror diode} 2460 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=M31
@@ -621,10 +621,29 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -630 0 0 {name=l2005 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 -600 0 0 {name=l2006 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 2720 -570 0 0 {name=l2007 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l2006 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2720 -570 0 0 {name=l2007 sig_type=std_logic lab=LOW}
 C {devices/lab_pin.sym} 2720 -600 0 0 {name=l2008 sig_type=std_logic lab=VDD}
-T {three quarters of M30, so Y rises once V(R0) passes n VT ln(4/3), about 0.4 I0} 2760 -640 0 0 0.25 0.25 {}
+T {1.5 times M30, so LOW stays high until V(R0) passes n VT ln(1.5), about 0.6 I0} 2760 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -800 0 0 {name=M32
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -830 0 0 {name=l2009 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 -800 0 0 {name=l2010 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3020 -770 0 0 {name=l2011 sig_type=std_logic lab=LOW}
+C {devices/lab_pin.sym} 3020 -800 0 0 {name=l2012 sig_type=std_logic lab=VDD}
+T {sets LOW with EN low, and with EN high its off leakage tips LOW high while no sense current flows} 3060 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M28
 L=16
 W=1
@@ -639,11 +658,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l2009 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l2010 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l2011 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l2012 sig_type=std_logic lab=VSS}
-T {copy of M2 at I0/32, sets the sense scale} 2460 -40 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l2013 sig_type=std_logic lab=LOW}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l2014 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l2015 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l2016 sig_type=std_logic lab=VSS}
+T {copy of M2 at I0/32, pulls LOW down once V(R0) is up} 2460 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M29
 L=16
 W=1
@@ -658,12 +677,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l2013 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l2014 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l2015 sig_type=std_logic lab=VR0}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l2016 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l2017 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l2018 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l2019 sig_type=std_logic lab=VR0}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l2020 sig_type=std_logic lab=VSS}
 T {copy of an M1 unit on VR0, I0/64 once the core runs, lowers I0 by about 1.5%} 2760 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=M32
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -800 0 0 {name=M44
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -830 0 0 {name=l2021 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3280 -800 0 0 {name=l2022 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3320 -770 0 0 {name=l2023 sig_type=std_logic lab=OFF}
+C {devices/lab_pin.sym} 3320 -800 0 0 {name=l2024 sig_type=std_logic lab=VDD}
+T {sets OFF with EN low, and with EN high its off leakage holds OFF high while the bias legs carry nothing} 3360 -840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=M45
 L=18
 W=0.42
 nf=1
@@ -677,11 +715,87 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -230 0 0 {name=l2017 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 2680 -200 0 0 {name=l2018 sig_type=std_logic lab=VPC}
-C {devices/lab_pin.sym} 2720 -170 0 0 {name=l2019 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 2720 -200 0 0 {name=l2020 sig_type=std_logic lab=VSS}
-T {holds Y low while the bias legs are off, when no sense current flows} 2760 -240 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3320 -30 0 0 {name=l2025 sig_type=std_logic lab=OFF}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l2026 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 3320 30 0 0 {name=l2027 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 0 0 0 {name=l2028 sig_type=std_logic lab=VSS}
+T {copy of the VCN diode, pulls OFF down once the bias legs run} 3360 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=M42
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -430 0 0 {name=l2029 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 -400 0 0 {name=l2030 sig_type=std_logic lab=OFF}
+C {devices/lab_pin.sym} 2720 -370 0 0 {name=l2031 sig_type=std_logic lab=ARMB_MID}
+C {devices/lab_pin.sym} 2720 -400 0 0 {name=l2032 sig_type=std_logic lab=VDD}
+T {NOR of OFF and LOW} 2760 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=M46
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -330 0 0 {name=l2033 sig_type=std_logic lab=ARMB_MID}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=l2034 sig_type=std_logic lab=LOW}
+C {devices/lab_pin.sym} 2720 -270 0 0 {name=l2035 sig_type=std_logic lab=ARMB}
+C {devices/lab_pin.sym} 2720 -300 0 0 {name=l2036 sig_type=std_logic lab=VDD}
+T {second series pfet of the NOR} 2760 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=M43
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -230 0 0 {name=l2037 sig_type=std_logic lab=ARMB}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l2038 sig_type=std_logic lab=LOW}
+C {devices/lab_pin.sym} 2720 -170 0 0 {name=l2039 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -200 0 0 {name=l2040 sig_type=std_logic lab=VSS}
+T {pulls ARMB down while the current is low} 2760 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -400 0 0 {name=M47
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -430 0 0 {name=l2041 sig_type=std_logic lab=ARMB}
+C {devices/lab_pin.sym} 3280 -400 0 0 {name=l2042 sig_type=std_logic lab=OFF}
+C {devices/lab_pin.sym} 3320 -370 0 0 {name=l2043 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 -400 0 0 {name=l2044 sig_type=std_logic lab=VSS}
+T {pulls ARMB down while the bias legs are off} 3360 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=M33
 L=1
 W=0.42
@@ -696,11 +810,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 -630 0 0 {name=l2021 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2980 -600 0 0 {name=l2022 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 3020 -570 0 0 {name=l2023 sig_type=std_logic lab=ARM_MID}
-C {devices/lab_pin.sym} 3020 -600 0 0 {name=l2024 sig_type=std_logic lab=VDD}
-T {NOR of Y and ENB drives ARM} 3060 -640 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3020 -630 0 0 {name=l2045 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l2046 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3020 -570 0 0 {name=l2047 sig_type=std_logic lab=ARM_MID}
+C {devices/lab_pin.sym} 3020 -600 0 0 {name=l2048 sig_type=std_logic lab=VDD}
+T {NOR of ARMB and ENB drives ARM} 3060 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=M34
 L=1
 W=0.42
@@ -715,10 +829,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 -430 0 0 {name=l2025 sig_type=std_logic lab=ARM_MID}
-C {devices/lab_pin.sym} 2980 -400 0 0 {name=l2026 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 3020 -370 0 0 {name=l2027 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 3020 -400 0 0 {name=l2028 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 -430 0 0 {name=l2049 sig_type=std_logic lab=ARM_MID}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=l2050 sig_type=std_logic lab=ARMB}
+C {devices/lab_pin.sym} 3020 -370 0 0 {name=l2051 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 3020 -400 0 0 {name=l2052 sig_type=std_logic lab=VDD}
 T {second series pfet of the NOR} 3060 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -200 0 0 {name=M35
 L=1
@@ -734,11 +848,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 -230 0 0 {name=l2029 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2980 -200 0 0 {name=l2030 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 3020 -170 0 0 {name=l2031 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3020 -200 0 0 {name=l2032 sig_type=std_logic lab=VSS}
-T {releases ARM once Y is high} 3060 -240 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3020 -230 0 0 {name=l2053 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l2054 sig_type=std_logic lab=ARMB}
+C {devices/lab_pin.sym} 3020 -170 0 0 {name=l2055 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 -200 0 0 {name=l2056 sig_type=std_logic lab=VSS}
+T {releases ARM once ARMB rises} 3060 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 0 {name=M36
 L=1
 W=0.42
@@ -753,10 +867,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -230 0 0 {name=l2033 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 3280 -200 0 0 {name=l2034 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 3320 -170 0 0 {name=l2035 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3320 -200 0 0 {name=l2036 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 -230 0 0 {name=l2057 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 3280 -200 0 0 {name=l2058 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3320 -170 0 0 {name=l2059 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 -200 0 0 {name=l2060 sig_type=std_logic lab=VSS}
 T {holds ARM low with EN low} 3360 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M24
 L=2
@@ -772,10 +886,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -230 0 0 {name=l2037 sig_type=std_logic lab=VPM}
-C {devices/lab_pin.sym} 2380 -200 0 0 {name=l2038 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 2420 -170 0 0 {name=l2039 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 -200 0 0 {name=l2040 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l2061 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l2062 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l2063 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l2064 sig_type=std_logic lab=VSS}
 T {injector, fully on while ARM is high, L=2 keeps its off leakage in pA} 2460 -240 0 0 0.25 0.25 {}
 T {Enable} 3540 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -600 0 0 {name=M37
@@ -792,10 +906,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -630 0 0 {name=l2041 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3580 -600 0 0 {name=l2042 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 3620 -570 0 0 {name=l2043 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 3620 -600 0 0 {name=l2044 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3620 -630 0 0 {name=l2065 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3580 -600 0 0 {name=l2066 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3620 -570 0 0 {name=l2067 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3620 -600 0 0 {name=l2068 sig_type=std_logic lab=VDD}
 T {EN inverter} 3660 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=M38
 L=0.5
@@ -811,10 +925,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -230 0 0 {name=l2045 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 3580 -200 0 0 {name=l2046 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 3620 -170 0 0 {name=l2047 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3620 -200 0 0 {name=l2048 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 -230 0 0 {name=l2069 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=l2070 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3620 -170 0 0 {name=l2071 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 -200 0 0 {name=l2072 sig_type=std_logic lab=VSS}
 T {EN inverter} 3660 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 0 {name=M39
 L=1
@@ -830,10 +944,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 -630 0 0 {name=l2049 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3880 -600 0 0 {name=l2050 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 3920 -570 0 0 {name=l2051 sig_type=std_logic lab=VPM}
-C {devices/lab_pin.sym} 3920 -600 0 0 {name=l2052 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3920 -630 0 0 {name=l2073 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3880 -600 0 0 {name=l2074 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3920 -570 0 0 {name=l2075 sig_type=std_logic lab=VPM}
+C {devices/lab_pin.sym} 3920 -600 0 0 {name=l2076 sig_type=std_logic lab=VDD}
 T {holds the mirror off with EN low} 3960 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -600 0 0 {name=M41
 L=1
@@ -849,10 +963,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -630 0 0 {name=l2053 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4180 -600 0 0 {name=l2054 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 4220 -570 0 0 {name=l2055 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 4220 -600 0 0 {name=l2056 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4220 -630 0 0 {name=l2077 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 -600 0 0 {name=l2078 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 4220 -570 0 0 {name=l2079 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 4220 -600 0 0 {name=l2080 sig_type=std_logic lab=VDD}
 T {turns the comparator and one-shot bias off with EN low} 4260 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -200 0 0 {name=M40
 L=1
@@ -868,8 +982,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 -230 0 0 {name=l2057 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 3880 -200 0 0 {name=l2058 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 3920 -170 0 0 {name=l2059 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3920 -200 0 0 {name=l2060 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 -230 0 0 {name=l2081 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 3880 -200 0 0 {name=l2082 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3920 -170 0 0 {name=l2083 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 -200 0 0 {name=l2084 sig_type=std_logic lab=VSS}
 T {holds the pair off with EN low} 3960 -240 0 0 0.25 0.25 {}
