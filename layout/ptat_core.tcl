@@ -59,29 +59,41 @@ proc unit {cell kind params} {
 # Unit cells
 # ----------------------------------------------------------------------------
 
-unit pair_unit    sky130_fd_pr__nfet_01v8 {w 16   l 8}
-unit ncascode     sky130_fd_pr__nfet_01v8 {w 64   l 4}
-unit nbias_unit   sky130_fd_pr__nfet_01v8 {w 0.42 l 18 botc 0}
-unit nstart_unit  sky130_fd_pr__nfet_01v8 {w 0.42 l 2  botc 0}
-unit mirror_unit  sky130_fd_pr__pfet_01v8 {w 4    l 16 topc 0}
-unit pcascode     sky130_fd_pr__pfet_01v8 {w 64   l 1}
-unit pbias_unit   sky130_fd_pr__pfet_01v8 {w 2    l 16 topc 0}
-unit pdiode_unit  sky130_fd_pr__pfet_01v8 {w 0.42 l 20 topc 0}
-unit pload_unit   sky130_fd_pr__pfet_01v8 {w 1    l 4  topc 0}
-unit pstart_unit  sky130_fd_pr__pfet_01v8 {w 0.42 l 1  topc 0}
-unit r0_array     sky130_fd_pr__res_high_po_0p35 {w 0.35 l 210 nx 12}
-unit start_cap    sky130_fd_pr__cap_mim_m3_1 {w 4 l 4}
+unit pair_unit      sky130_fd_pr__nfet_01v8 {w 16   l 8}
+unit ncascode       sky130_fd_pr__nfet_01v8 {w 64   l 4}
+unit nsense_unit    sky130_fd_pr__nfet_01v8 {w 1    l 16  botc 0}
+unit nbias_unit     sky130_fd_pr__nfet_01v8 {w 0.42 l 18  botc 0}
+unit nstart_unit    sky130_fd_pr__nfet_01v8 {w 0.42 l 2   botc 0}
+unit nlogic_unit    sky130_fd_pr__nfet_01v8 {w 0.42 l 1   botc 0}
+unit ninverter_unit sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 botc 0}
+unit mirror_unit    sky130_fd_pr__pfet_01v8 {w 4    l 16  topc 0}
+unit pcascode       sky130_fd_pr__pfet_01v8 {w 8    l 0.25}
+unit pbias_unit     sky130_fd_pr__pfet_01v8 {w 2    l 16  topc 0}
+unit psense_diode   sky130_fd_pr__pfet_01v8 {w 4    l 8   topc 0}
+unit psense_copy    sky130_fd_pr__pfet_01v8 {w 3    l 8   topc 0}
+unit pdiode_unit    sky130_fd_pr__pfet_01v8 {w 0.42 l 20  topc 0}
+unit pload_unit     sky130_fd_pr__pfet_01v8 {w 1    l 4   topc 0}
+unit plogic_unit    sky130_fd_pr__pfet_01v8 {w 0.42 l 1   botc 0}
+unit pinverter_unit sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 botc 0}
+unit r0_array       sky130_fd_pr__res_high_po_0p35 {w 0.35 l 210 nx 12}
 
-# channel length, width and gate contact offset of the MOS units
+# channel length, width, gate contact offset and gate contact side (1 top,
+# -1 bottom, 0 both) of the upright MOS units
 array set size {
-    pair_unit    {8.0  16.0 0.275}
-    nbias_unit   {18.0 0.42 0.275}
-    nstart_unit  {2.0  0.42 0.275}
-    mirror_unit  {16.0 4.0  0.32}
-    pbias_unit   {16.0 2.0  0.32}
-    pdiode_unit  {20.0 0.42 0.32}
-    pload_unit   {4.0  1.0  0.32}
-    pstart_unit  {1.0  0.42 0.32}
+    pair_unit      {8.0  16.0 0.275  0}
+    nsense_unit    {16.0 1.0  0.275  1}
+    nbias_unit     {18.0 0.42 0.275  1}
+    nstart_unit    {2.0  0.42 0.275  1}
+    nlogic_unit    {1.0  0.42 0.275  1}
+    ninverter_unit {0.5  0.42 0.275  1}
+    mirror_unit    {16.0 4.0  0.32  -1}
+    pbias_unit     {16.0 2.0  0.32  -1}
+    psense_diode   {8.0  4.0  0.32  -1}
+    psense_copy    {8.0  3.0  0.32  -1}
+    pdiode_unit    {20.0 0.42 0.32  -1}
+    pload_unit     {4.0  1.0  0.32  -1}
+    plogic_unit    {1.0  0.42 0.32   1}
+    pinverter_unit {0.5  0.42 0.32   1}
 }
 
 load ptat_core
@@ -96,16 +108,17 @@ proc place {instance cell x y {orient ""}} {
 }
 
 # Terminal of an upright device, on the side that faces the bus at y_bus.
-# Drains sit in the left column, sources in the right one.
+# Drains sit in the left column, sources in the right one. A gate contacted
+# on one side only is reached there, and its drop then crosses the device.
 proc pin {instance terminal y_bus} {
     global device size
     lassign $device($instance) cell x y
-    lassign $size($cell) length width offset
+    lassign $size($cell) length width offset side
     set up [expr {$y_bus > $y ? 1 : -1}]
     switch $terminal {
         d { return [list [expr {$x - $length / 2 - 0.145}] [expr {$y + $up * max(0, $width / 2 - 0.3)}]] }
         s { return [list [expr {$x + $length / 2 + 0.145}] [expr {$y + $up * max(0, $width / 2 - 0.3)}]] }
-        g { return [list $x [expr {$y + $up * ($width / 2 + $offset)}]] }
+        g { return [list $x [expr {$y + ($side == 0 ? $up : $side) * ($width / 2 + $offset)}]] }
     }
 }
 
@@ -132,12 +145,18 @@ proc bridge {left right} {
             [expr {$x2 - $length2 / 2 - 0.03}] [expr {$y + $width / 2}]
 }
 
+# Metal 1 from a column to the well ring edge at y_edge
+proc rail {instance terminal y_edge} {
+    lassign [pin $instance $terminal $y_edge] x y
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y_edge
+}
+
 # ----------------------------------------------------------------------------
 # Buses and drops
 # ----------------------------------------------------------------------------
 
-# Channels from the bottom: C4 under the pair row, C3 over it, C2 between
-# the wells, C1 under the mirror row.
+# Channels from the bottom: C4 under the pair row, C3 over it and on across
+# the nfet cascodes, C2 between the wells, C1 under the mirror row.
 array set track {
     C4,VR0     7.0
     C4,VSS     8.2
@@ -149,16 +168,18 @@ array set track {
     C3,ARM     33.0
     C3,VCN     34.0
     C3,VPC     35.0
+    C3,SA      36.0
+    C3,Y       37.0
+    C3,EN      38.0
+    C3,ENB     39.0
     C2,ICHG    45.0
     C2,VBP     46.0
-    C1,OUT_MID 54.0
-    C1,PB      55.0
-    C1,PA      56.0
-    C1,VPM     57.0
-    C1,VCN     58.0
-    C1,VPC     59.0
-    C1,ARM     60.0
-    C1,VBP     61.0
+    C1,OUT_MID 50.5
+    C1,PB      51.5
+    C1,PA      52.5
+    C1,VPM     53.5
+    C1,VCN     54.5
+    C1,VPC     55.5
 }
 
 # via 2 onto a bus, kept for the bus extent
@@ -168,11 +189,12 @@ proc land {bus x} {
     lappend taps($bus) $x
 }
 
-# metal 1 at (x, y) down or up to a bus
+# Metal 1 at (x, y) down or up to a bus. Drops are 0.2 um wide, so that a
+# drop from a column of an L = 0.5 um device clears the gate via beside it.
 proc drop {bus x y} {
     global track
     via 1 $x $y
-    vwire m2 $x $y $track($bus)
+    vwire m2 $x $y $track($bus) 0.2
     land $bus $x
 }
 
@@ -188,8 +210,8 @@ proc connect {bus instance terminal} {
 set y_r0     0.0
 set y_pair   18.0
 set y_ncasc  38.0
-set y_pcasc  51.0
-set y_mirror 65.0
+set y_pcasc  49.0
+set y_mirror 59.0
 set x_r0     115.0
 
 # cascode columns, p over n: M7 over M3, M8 over M4, M17 over M22
@@ -199,7 +221,7 @@ set column_c 181.0
 
 # substrate ring around R0, the pair and the nfets, n-well ring around the pfets
 set ring_p {1.0 -7.0 229.0 43.0}
-set ring_n {1.0 48.0 229.5 69.0}
+set ring_n {1.0 46.0 229.5 63.0}
 
 # ----------------------------------------------------------------------------
 # R0 and the pair row
@@ -216,15 +238,23 @@ place M2   pair_unit 30.0 $y_pair
 place M1B  pair_unit 39.0 $y_pair
 place DP2  pair_unit 48.0 $y_pair
 place M21  pair_unit 57.0 $y_pair
-place M25  pair_unit 66.0 $y_pair
 
-# VCN diode string, VPC sink and start-up injector in one line
-place M10  nbias_unit  80.5  $y_pair
-place M10B nbias_unit  100.0 $y_pair
-place M11  nbias_unit  119.5 $y_pair
-place M13  nbias_unit  139.0 $y_pair
-place M12  nbias_unit  158.5 $y_pair
-place M24  nstart_unit 170.0 $y_pair
+# sense copies of M2 and M1, side by side
+place M28  nsense_unit 70.0 $y_pair
+place M29  nsense_unit 87.0 $y_pair
+
+# Y sink, VCN diode string, VPC sink, injector and start-up logic in one line
+place M32  nbias_unit     105.0  $y_pair
+place M10  nbias_unit     124.5  $y_pair
+place M10B nbias_unit     144.0  $y_pair
+place M11  nbias_unit     163.5  $y_pair
+place M13  nbias_unit     183.0  $y_pair
+place M12  nbias_unit     202.5  $y_pair
+place M24  nstart_unit    214.0  $y_pair
+place M35  nlogic_unit    216.5  $y_pair
+place M36  nlogic_unit    218.5  $y_pair
+place M40  nlogic_unit    220.5  $y_pair
+place M38  ninverter_unit 222.25 $y_pair
 
 place M3   ncascode $column_a $y_ncasc 90
 place M4   ncascode $column_b $y_ncasc 90
@@ -244,18 +274,23 @@ place M6B  mirror_unit 99.0  $y_mirror
 place M5B  mirror_unit 116.0 $y_mirror
 place DM2  mirror_unit 133.0 $y_mirror
 
-place M9   pbias_unit  150.5 $y_mirror
-place M27  pbias_unit  168.0 $y_mirror
-place M15  pdiode_unit 187.5 $y_mirror
-place M14  pdiode_unit 209.0 $y_mirror
-place M23  pload_unit  222.5 $y_mirror
-place M26  pstart_unit 226.5 $y_mirror
+place M9   pbias_unit   150.5 $y_mirror
+place M30  psense_diode 163.5 $y_mirror
+place M31  psense_copy  172.5 $y_mirror
+place M15  pdiode_unit  187.5 $y_mirror
+place M14  pdiode_unit  209.0 $y_mirror
+place M23  pload_unit   222.5 $y_mirror
 
 place M7   pcascode $column_a $y_pcasc 270
 place M8   pcascode $column_b $y_pcasc 270
 place M17  pcascode $column_c $y_pcasc 270
 
-place C1   start_cap 222.5 45.5
+# NOR pull-up, EN inverter and the EN pfets
+place M37  pinverter_unit 193.0  $y_pcasc
+place M33  plogic_unit    194.75 $y_pcasc
+place M34  plogic_unit    196.75 $y_pcasc
+place M39  plogic_unit    199.5  $y_pcasc
+place M41  plogic_unit    201.5  $y_pcasc
 
 # ----------------------------------------------------------------------------
 # Guard rings and rails
@@ -331,7 +366,7 @@ foreach dummy {DP1 DP2} {
     connect C4,VSS $dummy s
 }
 
-foreach instance {M1A M2 M1B M21 M25} {
+foreach instance {M1A M2 M1B M21 M28 M29} {
     connect C3,VG $instance g
 }
 
@@ -346,11 +381,17 @@ connect C4,VR0 M1A s
 connect C4,VR0 M1B s
 
 connect C3,BP_MID M21 d
-connect C3,ARM    M25 d
 connect C4,VSS    M21 s
-connect C4,VSS    M25 s
 
-# VCN string M10, M10B, M11 and VPC sink M13, M12 share their end columns
+# sense pair
+connect C3,SA  M28 d
+connect C4,VSS M28 s
+connect C3,Y   M29 d
+connect C4,VR0 M29 s
+
+# Y sink M32, VCN string M10, M10B, M11 and VPC sink M13, M12 share their
+# end columns
+bridge M32  M10
 tie M10 left top
 bridge M10  M10B
 bridge M10B M11
@@ -359,12 +400,31 @@ bridge M13  M12
 foreach instance {M10 M10B M11 M13 M12} {
     connect C3,VCN $instance g
 }
-drop C4,VSS 129.25 $y_pair
+connect C3,Y   M32 d
+connect C3,VPC M32 g
+connect C4,VSS M11 s
 connect C3,VPC M12 s
 
+# injector
 connect C3,VPM M24 d
 connect C3,ARM M24 g
 connect C4,VSS M24 s
+
+# NOR pull-down, sources shared
+bridge M35 M36
+connect C3,ARM M35 d
+connect C3,Y   M35 g
+connect C4,VSS M35 s
+connect C3,ENB M36 g
+connect C3,ARM M36 s
+
+# pair hold and EN inverter
+connect C3,VG  M40 d
+connect C3,ENB M40 g
+connect C4,VSS M40 s
+connect C3,ENB M38 d
+connect C3,EN  M38 g
+connect C4,VSS M38 s
 
 # ----------------------------------------------------------------------------
 # Nfet cascodes
@@ -386,39 +446,34 @@ drop C2,VBP    185.0 $n_drain
 # Pfet cascodes
 # ----------------------------------------------------------------------------
 
-# sources on top, drains below, gate contacts at the column ends
-set p_drain  [expr {$y_pcasc - 0.645}]
-set p_source [expr {$y_pcasc + 0.645}]
-foreach {left right} [list $column_a $column_b $column_b $column_c] {
-    rect m1 [expr {$left + 32.205}] [expr {$y_pcasc - 0.25}] [expr {$right - 32.205}] [expr {$y_pcasc + 0.25}]
+# Sources on top, drains below. Each gate is taken from both ends, since a
+# bare gate contact of this short device is below the metal 1 area rule.
+set p_drain  [expr {$y_pcasc - 0.27}]
+set p_source [expr {$y_pcasc + 0.27}]
+foreach column [list $column_a $column_b $column_c] {
+    drop C1,VPC [expr {$column - 4.32}] $y_pcasc
+    drop C1,VPC [expr {$column + 4.32}] $y_pcasc
 }
 
-drop C1,PA      27.0  $p_source
-drop C1,PB      95.0  $p_source
-drop C1,OUT_MID 195.0 $p_source
-drop C2,ICHG    200.0 $p_drain
+drop C1,PA      42.0  $p_source
+drop C1,PB      115.0 $p_source
+drop C1,OUT_MID 179.0 $p_source
+drop C3,VG      46.0  $p_drain
+drop C2,ICHG    183.0 $p_drain
 
 # ----------------------------------------------------------------------------
 # Mirror row wiring
 # ----------------------------------------------------------------------------
 
-proc source_to_rail {instance} {
-    global device size ring_n
-    lassign $device($instance) cell x y
-    lassign $size($cell) length width
-    set column [expr {$x + $length / 2 + 0.145}]
-    rect m1 [expr {$column - 0.115}] [expr {$y + $width / 2 - 0.1}] [expr {$column + 0.115}] [lindex $ring_n 3]
-}
-
 foreach dummy {DM1 DM2} {
     tie $dummy left bottom
     tie $dummy right bottom
 }
-foreach instance {DM1 M5A M6A M16A M16B M6B M5B DM2 M9 M27 M14 M23 M26} {
-    source_to_rail $instance
+foreach instance {DM1 M5A M6A M16A M16B M6B M5B DM2 M9 M30 M31 M14 M23} {
+    rail $instance s [lindex $ring_n 3]
 }
 
-foreach instance {M5A M6A M16A M16B M6B M5B M9 M27} {
+foreach instance {M5A M6A M16A M16B M6B M5B M9} {
     connect C1,VPM $instance g
 }
 connect C1,PA      M5A  d
@@ -428,8 +483,13 @@ connect C1,PB      M6B  d
 connect C1,OUT_MID M16A d
 connect C1,OUT_MID M16B d
 
-connect C1,VCN M9  d
-connect C1,ARM M27 d
+connect C1,VCN M9 d
+
+# sense mirror
+tie M30 left bottom
+connect C3,SA M30 d
+connect C3,SA M31 g
+connect C3,Y  M31 d
 
 tie M15 left bottom
 bridge M15 M14
@@ -437,58 +497,53 @@ connect C1,VPC M15 d
 connect C1,VPC M14 g
 
 tie M23 left bottom
-connect C1,VBP M23 d
+connect C2,VBP M23 d
 
-tie M26 right bottom
-connect C1,ARM M26 d
+# ----------------------------------------------------------------------------
+# Start-up and enable pfets
+# ----------------------------------------------------------------------------
+
+# M33 and M34 in series, M37 and M39 take VDD from the ring below
+bridge M37 M33
+bridge M33 M34
+bridge M39 M41
+rail M37 s [lindex $ring_n 1]
+rail M39 s [lindex $ring_n 1]
+
+connect C3,ENB M37 d
+connect C3,EN  M37 g
+connect C3,ENB M33 g
+connect C3,Y   M34 g
+connect C3,ARM M34 s
+connect C3,VPM M39 d
+connect C3,EN  M39 g
+connect C3,EN  M41 g
+connect C2,VBP M41 s
 
 # ----------------------------------------------------------------------------
 # Risers between channels
 # ----------------------------------------------------------------------------
 
-# VG: M7 and M3 drains down to the pair gates
-vwire m2 45.0 $p_drain $track(C3,VG)
-via 1 45.0 $p_drain
-via 1 45.0 $n_drain
-land C3,VG 45.0
+# VG: M7 drain on to M3 drain
+via 1 46.0 $n_drain
 
-# VPM: mirror gates, M8 and M4 drains, M24
-vwire m2 104.0 $track(C1,VPM) $track(C3,VPM)
-via 1 104.0 $p_drain
-via 1 104.0 $n_drain
-land C1,VPM 104.0
-land C3,VPM 104.0
+# VPM: mirror gates, M8 and M4 drains, M24, M39
+vwire m2 110.5 $track(C3,VPM) $track(C1,VPM)
+via 1 110.5 $p_drain
+via 1 110.5 $n_drain
+land C1,VPM 110.5
+land C3,VPM 110.5
 
 # VCN: M9 drain, nfet cascode gates, nfet bias gates
-vwire m2 79.0 $track(C1,VCN) $track(C3,VCN)
-via 1 79.0 $y_ncasc
-land C1,VCN 79.0
-land C3,VCN 79.0
+vwire m2 80.2 $track(C3,VCN) $track(C1,VCN)
+via 1 80.2 $y_ncasc
+land C1,VCN 80.2
+land C3,VCN 80.2
 
-# VPC: M15, pfet cascode gates, M12
-vwire m2 147.0 $track(C1,VPC) $track(C3,VPC)
-via 1 147.0 $y_pcasc
+# VPC: M15, pfet cascode gates, M12, M32
+vwire m2 147.0 $track(C3,VPC) $track(C1,VPC)
 land C1,VPC 147.0
 land C3,VPC 147.0
-
-# VBP: M23 down to M22
-vwire m2 216.0 $track(C1,VBP) $track(C2,VBP)
-land C1,VBP 216.0
-land C2,VBP 216.0
-
-# ARM: M26, M27, C1 top plate, M25, M24
-vwire m2 218.0 $track(C1,ARM) $track(C3,ARM)
-land C1,ARM 218.0
-land C3,ARM 218.0
-via 2 218.0 45.5
-via 3 218.0 45.5
-rect m3 217.7 45.2 218.3 45.8
-hwire m4 45.5 217.8 220.5 0.6
-
-# C1 bottom plate up to the n-well ring
-rect m3 223.5 47.5 224.5 48.3
-via 2 224.0 48.0
-via 1 224.0 48.0
 
 # VSS bus ends on the substrate ring
 foreach x [list [lindex $ring_p 0] [lindex $ring_p 2]] {
@@ -502,9 +557,10 @@ foreach x [list [lindex $ring_p 0] [lindex $ring_p 2]] {
 
 # label places on metal 3 also stretch their bus
 array set place_of {
-    C2,ICHG  206.0  C2,VBP 200.0  C4,VR0  20.0  C1,VPM     60.0  C3,ARM    120.0
+    C2,ICHG  190.0  C2,VBP 195.0  C4,VR0  20.0  C1,VPM     60.0  C3,ARM    205.0
     C3,VG    50.0   C3,DA  35.0   C3,DB   60.0  C1,PA      70.0  C1,PB      70.0
     C3,VCN   110.0  C3,VPC 155.0  C1,VCN  120.0 C1,OUT_MID 120.0 C3,BP_MID 120.0
+    C3,SA    100.0  C3,Y   150.0  C3,EN   210.0 C3,ENB     205.0
 }
 foreach bus [array names place_of] {
     lappend taps($bus) $place_of($bus)
@@ -518,7 +574,7 @@ foreach bus [array names taps] {
 foreach bus [array names place_of] {
     name m3 $place_of($bus) $track($bus) [lindex [split $bus ,] 1]
 }
-name m1 39.145 68.0 VDD
+name m1 39.145 62.0 VDD
 name m1 4.0 [segment_y 0] VSS
 
 # ----------------------------------------------------------------------------
