@@ -21,10 +21,11 @@ vchg   hold  0     0.2
 * Start from a 1 ms supply ramp, and from EN on a steady supply
 * ----------------------------------------------------------------------------
 
-* EN rises at 2 ms and falls again at 4 ms, where the disabled core is read.
+* EN rises at 2 ms and falls again at 3.5 ms. The disabled core is read from
+* 2.5 ms later, once the cascode bias has discharged through its diodes.
 vramp  sramp  0  pwl(0 0 1m {vdd})
 vsen   sen    0  pwl(0 0 1m {vdd})
-venab  enab   0  pwl(0 0 2m 0 2.00001m {vdd} 4m {vdd} 4.00001m 0)
+venab  enab   0  pwl(0 0 2m 0 2.00001m {vdd} 3.5m {vdd} 3.50001m 0)
 
 xramp  sramp  sramp  iramp  start_case
 xen    sen    enab   ien    start_case
@@ -58,15 +59,15 @@ let inject_off_na = iheld_min * 1e9
 echo inject_off_na = $&inject_off_na
 
 save i(v.xramp.vchg) i(v.xen.vchg) i(vsen) i(vrep)
-tran 10u 5m 0 10u
+tran 10u 6.5m 0 10u
 
 * last exit from the 1% band before EN falls
-meas tran iramp find i(v.xramp.vchg) at=3.9m
-meas tran ien   find i(v.xen.vchg)   at=3.9m
+meas tran iramp find i(v.xramp.vchg) at=3.4m
+meas tran ien   find i(v.xen.vchg)   at=3.4m
 let bramp = abs(i(v.xramp.vchg) / iramp - 1) - 0.01
 let ben   = abs(i(v.xen.vchg)   / ien   - 1) - 0.01
-meas tran tramp when bramp=0 cross=last to=3.9m
-meas tran ten   when ben=0   cross=last to=3.9m
+meas tran tramp when bramp=0 cross=last to=3.4m
+meas tran ten   when ben=0   cross=last to=3.4m
 let ramp_ms = (tramp - 1m) * 1e3
 let en_ms   = (ten - 2m) * 1e3
 echo ramp_ms = $&ramp_ms
@@ -77,10 +78,10 @@ compose cases values ramp_ms en_ms 0
 let start_after_final_ms = vecmax(cases)
 echo start_after_final_ms = $&start_after_final_ms
 
-* disabled core, 0.5 ms after EN falls
-meas tran isup_off avg i(vsen) from=4.5m to=5m
-meas tran ichg_off avg i(v.xen.vchg) from=4.5m to=5m
-meas tran irep_off avg i(vrep) from=4.5m to=5m
+* disabled core, 2.5 ms after EN falls
+meas tran isup_off avg i(vsen) from=6m to=6.5m
+meas tran ichg_off avg i(v.xen.vchg) from=6m to=6.5m
+meas tran irep_off avg i(vrep) from=6m to=6.5m
 let en_low_supply_na = -isup_off * 1e9
 let en_low_ichg_pa   = ichg_off * 1e12
 let en_low_inject_pa = irep_off * 1e12

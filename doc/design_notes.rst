@@ -1890,3 +1890,178 @@ The benches run for this repair took the CPU times below (user time of each
      - 27 s
      -
      -
+
+8.2 Start-up and enable of the core
+-----------------------------------
+
+The injector M24 pulls VPM down whenever ARM is high, and ARM is EN and
+(OFF or LOW). OFF is high while the cascode bias legs carry nothing: the
+off leakage of the short pfet M44 holds it up, and M45, a copy of the VCN
+diode, pulls it down as soon as the bias legs run. LOW is high while the
+core's current is below about 0.6·I0. It compares M28, a copy of M2, with
+M29, a copy of an M1 unit whose source sits on VR0, through the pfet mirror
+M30, M31 of ratio 1.5. While V(R0) is small the two copies carry the same
+current and LOW is pulled up. Once V(R0) passes n·VT·ln(1.5), M29 carries
+less than two thirds of M28 and LOW falls. The comparison needs no current
+reference, because V(R0) grows linearly with the current while the pair's
+own ΔVGS does not. Neither flag has a device on a node of the core, so the
+start-up can disturb the core only through the injector. With EN low, M32
+and M44 set LOW and OFF high, the NOR of ARMB and ENB holds ARM low, M39
+holds VPM at VDD, M40 holds VG at VSS and M41 holds VBP at VDD, so the core,
+the comparator's and one-shot's bias and the injector are all off.
+
+The failures below were met in turn, each in a start-up case on the core
+alone (the core_start bench's cases, or the whole set at the crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first operating point failed at ss_cold with every supply at 0 V.
+     - The nfet bin at W = 0.42 um, L = 20 um, whose ss card gives no valid
+       point at -40 C (the same bin that set the bias legs at L = 18 um).
+     - L = 18 um for every narrow nfet.
+   * - The first detector flagged only the bias legs (a VPM copy against an
+       nfet gated by VPC with its source on VCN). A 10 ms ramp at ss_cold
+       settled 1.67 ms after the supply was final.
+     - That comparison does not depend on the current's size. The kick at
+       1.2 V started the bias legs, the detector released, the core could
+       not hold at that supply and decayed to 0.05 nA, and it then grew back
+       by itself in about 3 ms.
+     - The V(R0) comparison (M28 to M31), which holds the injector on until
+       the current is near its final value.
+   * - With the V(R0) comparison alone the core never started at ss_cold.
+     - With no sense current the output floats. During the ramp the diode
+       node lagged VDD, the copy lifted the output to 0.58 V, and the gate
+       read it as a running core.
+     - A reset of the output by the bias-leg flag, first through an nfet on
+       VCN (next row), then as the separate flag OFF.
+   * - At ff_hot with resistors high (crossing ff_hot_rc_high) the core
+       oscillated between 4 nA and 145 nA with a period near 1 ms, after a
+       1 us ramp and after EN.
+     - The reset nfet (gate VPC, source VCN) conducts at VPC - VCN = 0.48 V
+       there and fed its current into VCN. VCN rose, VPC fell, the nfet
+       turned off and the bias legs relaxed back.
+     - No start-up device has a source or drain on a core node. OFF is read
+       from VCN by the gate of M45 alone, against the leakage of M44.
+   * - With LOW tipped high by M32's leakage only, a 100 ms ramp at ff_hot
+       left LOW at 0.4 V and the core at 5 pA, 2.89 ms after the supply was
+       final.
+     - At a few pA of core current the sense copies carry fA, below the
+       leakage that decides LOW.
+     - OFF joins LOW in the gate. The bias legs are off in that state, so
+       OFF is high and the injector runs.
+   * - M44 at W = 1 um, L = 0.15 um leaked 0.32 nA at tt, the largest item
+       of the start-up leg.
+     - The W = 1 um bin leaks far more than the minimum width at L = 0.15 um.
+     - W = 0.42 um, 13 pA at tt.
+   * - Two cores in one DC operating point at ss_cold gave a false point of
+       195 nA in ICHG.
+     - Convergence, not a third state. The same core alone finds 7.27 nA.
+     - The held-off core is swept alone, with the other cores of the deck at
+       0 V supply.
+   * - The core's supply current with EN low read 0.48 to 0.61 nA.
+     - It was read 0.5 ms after EN fell, while the VCN diodes still
+       discharged through M45 against M44.
+     - The current is read 2.5 ms after EN falls: 0.12 to 0.15 nA on the
+       schematic core.
+
+The figures of the start-up cases on the schematic core are given below
+(`signoff sim benches/crossings.toml core_start --schematic` at the three
+corners and the six crossings). Each is the time after the supply, or EN,
+reached its final value at which the charging current last left a 1% band
+around its value at the end of the run. A negative figure means that the
+core had settled before the ramp ended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - 1 us ramp
+     - 1 ms ramp
+     - 10 ms ramp
+     - 100 ms ramp
+     - sag to 1.0 V
+     - EN
+   * - tt
+     - 0.157 ms
+     - 0.025 ms
+     - -3.32 ms
+     - -39.4 ms
+     - 0.074 ms
+     - 0.162 ms
+   * - ss_cold
+     - 0.151 ms
+     - 0.045 ms
+     - -1.43 ms
+     - -20.6 ms
+     - 0.109 ms
+     - 0.153 ms
+   * - ff_hot
+     - 0.278 ms
+     - 0.016 ms
+     - -3.96 ms
+     - -45.3 ms
+     - 0.060 ms
+     - 0.282 ms
+   * - ss_cold_hv
+     - 0.106 ms
+     - 0.041 ms
+     - -3.34 ms
+     - -39.1 ms
+     - 0.096 ms
+     - 0.104 ms
+   * - ff_hot_lv
+     - 0.112 ms
+     - 0.013 ms
+     - -2.23 ms
+     - -28.5 ms
+     - 0.058 ms
+     - 0.113 ms
+   * - ss_cold_rc_low
+     - 0.118 ms
+     - 0.025 ms
+     - -1.37 ms
+     - -19.2 ms
+     - 0.078 ms
+     - 0.121 ms
+   * - ff_hot_rc_high
+     - 0.342 ms
+     - 0.031 ms
+     - -4.02 ms
+     - -46.5 ms
+     - 0.088 ms
+     - 0.348 ms
+   * - fs_typ
+     - 0.160 ms
+     - 0.028 ms
+     - -3.44 ms
+     - -41.1 ms
+     - 0.075 ms
+     - 0.165 ms
+   * - sf_typ
+     - 0.156 ms
+     - 0.021 ms
+     - -3.19 ms
+     - -37.7 ms
+     - 0.073 ms
+     - 0.160 ms
+
+8.3 Pfet cascodes on ICHG
+-------------------------
+
+M7, M8 and M17 are W = 8 um, L = 0.25 um, down from W = 64 um, L = 1 um, so
+the drain junction and overlap capacitance that VDD biases on ICHG shrinks
+eightfold, and the short channel keeps their Vsg low. At W = 8 um, L = 1 um
+the mirror units were left 90 mV of Vsd at ss_cold, 1.5 V (PA at 1.41 V),
+near the edge of weak-inversion saturation. At L = 0.25 um PA sits at
+1.274 V, which leaves the units 226 mV. ICHG moves by 0.009% from 0 V to
+0.45 V at tt and ff_hot (DC sweep of the schematic core). The supply bench
+on the schematic core, with the cascoded comparator tail of Section 8.1,
+reads 0.663 C/V at tt, 0.671 C/V at ss_cold and 0.681 C/V at ff_hot
+(`signoff sim signoff/sunchill.toml supply --schematic` at commit f7127a3),
+against 2.64 C/V at tt before both repairs.

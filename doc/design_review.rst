@@ -53,6 +53,7 @@ extracted ptat_core and the schematics of the other leaf cells.
        τ_fixed from the loop at the ramp slopes of -40, 27 and +40 C, and
        compares the SystemVerilog model with the whole loop at -40 and +40 C
        (row model_agreement, 1%).
+       Superseded by CR-3 in Section 4, which replaced this form.
    * - DR-4
      - moderate
      - With every pfet gate of the macro on VBP, 100 pA of start-up current
@@ -274,9 +275,10 @@ column names the test or run that covers it.
 
 The landed design was reviewed again by reading and by runs outside CI. The
 findings on the control, its bench, the power rows and the CPU budget are
-given below with their fixes and the runs that cover them. CR-3, CR-4, CR-5,
-CR-7 and CR-8 concern the model, the core's start-up, the supply sensitivity
-and the on-chip reference, and are not yet covered.
+given below with their fixes and the runs that cover them, together with
+the core's part of PR-3 and PR-5 from the review of the plan for the
+repairs. CR-7 (the on-chip reference) and the reference and power-down parts
+of PR-3 and PR-5 are not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -334,6 +336,68 @@ and the on-chip reference, and are not yet covered.
      - whole bench at tt: own rows replay_done and replay_count, power_tt
        and power_stretch; make conversion-corners at every corner (design
        notes, Section 6.3).
+   * - CR-3
+     - moderate
+     - model_agreement was judged only at -40 and +40 C, two of the three
+       fit temperatures, and the fitted delay was unphysical (ε = -0.112,
+       τ_fixed = 6.6 us against a loop delay of 1.8 to 2.2 us).
+     - The model's period is C0·VREF/(p·I0(T)) + a + b/I0(T), with a and b
+       fitted by least squares over five loop-bench runs from -40 to +40 C
+       and the residual printed. README, datasheet and model state this one
+       law.
+     - model bench at every corner: model_agreement at ±40 C, own row
+       model_agreement_off_fit at -20, 0 and +30 C (1%); the fitted delay
+       is 2.25 to 1.81 us at tt against 2.24 to 1.80 us read from the loop
+       bench (design notes, Section 5).
+   * - CR-4
+     - moderate
+     - bias_leg_on_r0 was caught only through a blind spot of the model's
+       fit, while its direct effect (I0 at 6.59 nA against 10.02 nA) was
+       judged by no row.
+     - An own row holds I0 at 27 C, typical, to 9 to 11 nA, and the fault
+       is declared against it. It still moves the model's I0_REF.
+     - the fault against core_i0 in CI (core bench, extracted core).
+   * - CR-5
+     - serious
+     - The start-up injector conducted through coupling from a rising
+       supply. Through a 100 ms ramp the core stayed below 1 pA until the
+       ramp ended.
+     - A start that acts on the supply's level: the injector runs while the
+       bias legs are off or while V(R0) shows less than about 0.6·I0, and
+       every flag is read from a core node by a gate only (design notes,
+       Section 8.2).
+     - own row core_start_final on the core alone at every corner (ramps of
+       1 us, 1 ms, 10 ms and 100 ms, a sag to 1.0 V, EN rising, 1.5 ms);
+       core_start_mismatch at ff_hot over 30 samples and at tt and ss_cold
+       over 8; the same cases at the six crossings, outside CI.
+   * - CR-8
+     - moderate
+     - 2.64 C/V at tt, two thirds of it from the capacitance of the W = 64 um
+       pfet cascodes on ICHG and 0.56 C/V from the comparator's uncascoded
+       tail.
+     - Cascodes M7, M8, M17 at W = 8 um, L = 0.25 um; the comparator tail
+       cascoded with a bias made from VBP inside the comparator (design
+       notes, Sections 8.1 and 8.3).
+     - supply row at every corner and own row supply_budget (1.5 C/V) at
+       every corner; no_pair_cascodes still fails core_supply.
+   * - PR-3 (core)
+     - serious
+     - An injector that conducts whenever the core is off contradicts a
+       standby of leakage only, and cutting it with EN makes EN rising a
+       start event that no row covered.
+     - ptat_core has EN. With EN low the mirror, pair, VBP and injector are
+       held off; with EN high and the core off the injector conducts.
+     - own rows core_inject_off (held-off injector at least 1 nA over 1.5 to
+       1.95 V, 8 samples at every corner), core_en_low (1 nA), and the EN
+       case of core_start_final and core_start_mismatch.
+   * - PR-5 (core)
+     - moderate
+     - EN added to the schematic alone would break LVS and every bench, and
+       the circuit fault patches would stop applying.
+     - The EN devices came with the start-up redesign, in the schematic and
+       the layout script together, and the fault patches were rebased.
+     - ptat_core.toml at SIGNOFF PASS; no_pair_cascodes, bias_leg_on_r0 and
+       missing_via caught in CI.
    * - PR-4
      - serious
      - CI already took 72 to 135 CPU-minutes, and new rows could push it past

@@ -15,7 +15,8 @@ discharges C0. The oscillator period is
     tau = C0 * VREF / (p * I0(T)) + a + b / I0(T)
 
 where a is the fixed part of the loop delay and b/I0 the part that runs on
-the currents which the comparator and one-shot mirror from I0. The
+the currents which the comparator and one-shot mirror from I0 (these a and b
+are the model's delay terms, not the calibration's offset below). The
 conversion control divides the oscillator by 4 and counts its edges during a
 window of reference-clock cycles. Calibration code outside the macro turns
 the count D into temperature with the nonlinear two-point trim
@@ -34,9 +35,12 @@ The analog loop and the control are connected as shown below.
 
 The converter core, ptat_core, is a 2:1 nfet_01v8 pair over R0 (ten
 res_high_po segments, 2.1 MOhm) with nfet cascodes on both pair drains, a
-cascoded pfet mirror, a leaky start-up leg that a core mirror switches off, a
-cascoded output mirror (p = 1) and a PTAT bias leg (VBP) for the comparator
-and one-shot. The pair units (W = 16 um, L = 8 um) sit in one common-centroid
+cascoded pfet mirror, a cascoded output mirror (p = 1) and a PTAT bias leg
+(VBP) for the comparator and one-shot. Its start-up leg injects into the
+mirror while the cascode bias legs carry nothing or while V(R0) shows less
+than about 0.6·I0, so the core starts on the supply's level, not its slope.
+An enable, EN, turns the core, the VBP bias and the injector off; the macro
+holds it high. The pair units (W = 16 um, L = 8 um) sit in one common-centroid
 row, and the mirror devices are two units each (W = 4 um, L = 16 um),
 interdigitated, because kit mismatch in the mirror set most of the spread of
 I0.
@@ -97,8 +101,9 @@ are written WINDOW3 to WINDOW0 and COUNT15 to COUNT0 in its SPICE netlist.
 | OSC | output | VDD | oscillator output, one reset pulse a period |
 
 The leaf cells connect inside the macro as the block diagram shows.
-ptat_core has the pins VDD, VSS, ICHG (the charging current p·I0 into C0) and
-VBP (the bias gate voltage for the comparator and one-shot).
+ptat_core has the pins VDD, VSS, EN (enable, held high in the macro), ICHG
+(the charging current p·I0 into C0) and VBP (the bias gate voltage for the
+comparator and one-shot).
 
 ## 4. Key parameters
 
@@ -343,13 +348,22 @@ The model runs in Icarus, and its frequency is compared with the whole loop
 at -40 C and +40 C (model_agreement) and at -20, 0 and +30 C, outside the fit
 (model_agreement_off_fit).
 
-The core bench holds ptat_core alone. It loads VBP with copies of the five
+The core bench holds ptat_core alone. It loads VBP with copies of the six
 devices that the comparator and one-shot hang on it, at their ramp-state
-voltages, and ICHG with 1 pF held at 0.2 V through 10 kOhm. Every core figure
+voltages (benches/vbp_load.spice), and ICHG with 1 pF held at 0.2 V through
+10 kOhm. Every core figure
 comes from a port or a named net, since the extraction renumbers devices. The
 start-up injector is read through a replica of its device driven by the
 core's ARM and VPM nets, and stability is judged from I0 after three 10 us
-supply steps. The loop bench closes the comparator, one-shot and timing
+supply steps. The core_start bench runs the core alone from supply ramps of
+1 us, 1 ms, 10 ms and 100 ms, through a sag to 1.0 V and back, and from EN
+rising on a steady supply, and prints for each case the time after the
+supply or EN is final at which the current last leaves a 1% band around its
+end value. The core_enable bench repeats the 1 ms ramp and EN cases in a
+span short enough for mismatch samples, holds a second core off by a source
+on its VPM net while the supply is swept from 1.5 V to 1.95 V to read the
+injector's current, and reads the core's supply current 2.5 ms after EN
+falls. The loop bench closes the comparator, one-shot and timing
 capacitor around a bench current of 10 nA·T/300 K. The leakage bench holds
 RAMP and ICHG 50 mV below VREF with the comparator and one-shot in their ramp
 state.
@@ -380,6 +394,6 @@ count_enable with 18 crossing errors of the routed netlist in the logic bench.
 |---|---|---|---|
 | Pair cascodes left out, in the schematic and the layout script alike | tests/faults/no_pair_cascodes.patch | netlist and layout | core_supply, on the extracted core |
 | Via 1 at the source of pair unit M1A left out | tests/faults/missing_via.patch | layout | LVS of ptat_core |
-| Source of the VBP leg's M21 on VR0, in the schematic and the layout script alike | tests/faults/bias_leg_on_r0.patch | netlist and layout | model_agreement, on the extracted core |
+| Source of the VBP leg's M21 on VR0, in the schematic and the layout script alike | tests/faults/bias_leg_on_r0.patch | netlist and layout | core_i0, on the extracted core (it also moves the model's I0_REF) |
 | Count enable of sunchill_ctrl taken from the request, not from its synchroniser | tests/faults/count_enable.patch | the flow, for the routed netlist | logic_bench, through the crossing check |
 
