@@ -69,12 +69,13 @@ unit ninverter_unit sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 botc 0}
 unit mirror_unit    sky130_fd_pr__pfet_01v8 {w 4    l 16  topc 0}
 unit pcascode       sky130_fd_pr__pfet_01v8 {w 8    l 0.25}
 unit pbias_unit     sky130_fd_pr__pfet_01v8 {w 2    l 16  topc 0}
-unit psense_diode   sky130_fd_pr__pfet_01v8 {w 4    l 8   topc 0}
+unit psense_diode   sky130_fd_pr__pfet_01v8 {w 2    l 8   topc 0}
 unit psense_copy    sky130_fd_pr__pfet_01v8 {w 3    l 8   topc 0}
 unit pdiode_unit    sky130_fd_pr__pfet_01v8 {w 0.42 l 20  topc 0}
 unit pload_unit     sky130_fd_pr__pfet_01v8 {w 1    l 4   topc 0}
 unit plogic_unit    sky130_fd_pr__pfet_01v8 {w 0.42 l 1   botc 0}
 unit pinverter_unit sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 botc 0}
+unit pswitch_unit   sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 botc 0}
 unit r0_array       sky130_fd_pr__res_high_po_0p35 {w 0.35 l 210 nx 12}
 
 # channel length, width, gate contact offset and gate contact side (1 top,
@@ -88,12 +89,13 @@ array set size {
     ninverter_unit {0.5  0.42 0.275  1}
     mirror_unit    {16.0 4.0  0.32  -1}
     pbias_unit     {16.0 2.0  0.32  -1}
-    psense_diode   {8.0  4.0  0.32  -1}
+    psense_diode   {8.0  2.0  0.32  -1}
     psense_copy    {8.0  3.0  0.32  -1}
     pdiode_unit    {20.0 0.42 0.32  -1}
     pload_unit     {4.0  1.0  0.32  -1}
     plogic_unit    {1.0  0.42 0.32   1}
     pinverter_unit {0.5  0.42 0.32   1}
+    pswitch_unit   {0.15 0.42 0.32   1}
 }
 
 load ptat_core
@@ -168,10 +170,12 @@ array set track {
     C3,ARM     33.0
     C3,VCN     34.0
     C3,VPC     35.0
-    C3,SA      36.0
-    C3,Y       37.0
+    C3,SB      36.0
+    C3,LOW     37.0
     C3,EN      38.0
     C3,ENB     39.0
+    C3,OFF     40.0
+    C3,ARMB    41.0
     C2,ICHG    45.0
     C2,VBP     46.0
     C1,OUT_MID 50.5
@@ -243,8 +247,8 @@ place M21  pair_unit 57.0 $y_pair
 place M28  nsense_unit 70.0 $y_pair
 place M29  nsense_unit 87.0 $y_pair
 
-# Y sink, VCN diode string, VPC sink, injector and start-up logic in one line
-place M32  nbias_unit     105.0  $y_pair
+# OFF sink, VCN diode string, VPC sink, injector and start-up logic in one line
+place M45  nbias_unit     105.0  $y_pair
 place M10  nbias_unit     124.5  $y_pair
 place M10B nbias_unit     144.0  $y_pair
 place M11  nbias_unit     163.5  $y_pair
@@ -255,6 +259,8 @@ place M35  nlogic_unit    216.5  $y_pair
 place M36  nlogic_unit    218.5  $y_pair
 place M40  nlogic_unit    220.5  $y_pair
 place M38  ninverter_unit 222.25 $y_pair
+place M43  nlogic_unit    224.25 $y_pair
+place M47  nlogic_unit    226.25 $y_pair
 
 place M3   ncascode $column_a $y_ncasc 90
 place M4   ncascode $column_b $y_ncasc 90
@@ -285,12 +291,16 @@ place M7   pcascode $column_a $y_pcasc 270
 place M8   pcascode $column_b $y_pcasc 270
 place M17  pcascode $column_c $y_pcasc 270
 
-# NOR pull-up, EN inverter and the EN pfets
-place M37  pinverter_unit 193.0  $y_pcasc
-place M33  plogic_unit    194.75 $y_pcasc
-place M34  plogic_unit    196.75 $y_pcasc
-place M39  plogic_unit    199.5  $y_pcasc
-place M41  plogic_unit    201.5  $y_pcasc
+# NOR pull-ups, EN inverter and the EN pfets
+place M37  pinverter_unit 193.0   $y_pcasc
+place M33  plogic_unit    194.75  $y_pcasc
+place M34  plogic_unit    196.75  $y_pcasc
+place M39  plogic_unit    199.5   $y_pcasc
+place M41  plogic_unit    201.5   $y_pcasc
+place M32  pinverter_unit 203.5   $y_pcasc
+place M44  pswitch_unit   204.825 $y_pcasc
+place M42  plogic_unit    207.0   $y_pcasc
+place M46  plogic_unit    209.0   $y_pcasc
 
 # ----------------------------------------------------------------------------
 # Guard rings and rails
@@ -384,14 +394,17 @@ connect C3,BP_MID M21 d
 connect C4,VSS    M21 s
 
 # sense pair
-connect C3,SA  M28 d
+connect C3,LOW M28 d
 connect C4,VSS M28 s
-connect C3,Y   M29 d
+connect C3,SB  M29 d
 connect C4,VR0 M29 s
 
-# Y sink M32, VCN string M10, M10B, M11 and VPC sink M13, M12 share their
-# end columns
-bridge M32  M10
+# OFF sink
+connect C3,OFF M45 d
+connect C3,VCN M45 g
+connect C4,VSS M45 s
+
+# VCN string M10, M10B, M11 and VPC sink M13, M12 share their end columns
 tie M10 left top
 bridge M10  M10B
 bridge M10B M11
@@ -400,8 +413,6 @@ bridge M13  M12
 foreach instance {M10 M10B M11 M13 M12} {
     connect C3,VCN $instance g
 }
-connect C3,Y   M32 d
-connect C3,VPC M32 g
 connect C4,VSS M11 s
 connect C3,VPC M12 s
 
@@ -410,10 +421,10 @@ connect C3,VPM M24 d
 connect C3,ARM M24 g
 connect C4,VSS M24 s
 
-# NOR pull-down, sources shared
+# NOR pull-downs, sources shared
 bridge M35 M36
 connect C3,ARM M35 d
-connect C3,Y   M35 g
+connect C3,ARMB M35 g
 connect C4,VSS M35 s
 connect C3,ENB M36 g
 connect C3,ARM M36 s
@@ -425,6 +436,13 @@ connect C4,VSS M40 s
 connect C3,ENB M38 d
 connect C3,EN  M38 g
 connect C4,VSS M38 s
+
+bridge M43 M47
+connect C3,ARMB M43 d
+connect C3,LOW  M43 g
+connect C4,VSS  M43 s
+connect C3,OFF  M47 g
+connect C3,ARMB M47 s
 
 # ----------------------------------------------------------------------------
 # Nfet cascodes
@@ -487,9 +505,9 @@ connect C1,VCN M9 d
 
 # sense mirror
 tie M30 left bottom
-connect C3,SA M30 d
-connect C3,SA M31 g
-connect C3,Y  M31 d
+connect C3,SB  M30 d
+connect C3,SB  M31 g
+connect C3,LOW M31 d
 
 tie M15 left bottom
 bridge M15 M14
@@ -513,12 +531,31 @@ rail M39 s [lindex $ring_n 1]
 connect C3,ENB M37 d
 connect C3,EN  M37 g
 connect C3,ENB M33 g
-connect C3,Y   M34 g
+connect C3,ARMB M34 g
 connect C3,ARM M34 s
 connect C3,VPM M39 d
 connect C3,EN  M39 g
 connect C3,EN  M41 g
 connect C2,VBP M41 s
+
+# LOW and OFF set with EN low, then the NOR of OFF and LOW
+bridge M32 M44
+bridge M42 M46
+rail M32 s [lindex $ring_n 1]
+rail M42 d [lindex $ring_n 1]
+
+connect C3,LOW  M32 d
+connect C3,EN   M32 g
+connect C3,EN   M44 g
+connect C3,OFF  M42 g
+connect C3,LOW  M46 g
+connect C3,ARMB M46 s
+
+# The OFF column of M44 lies too close to its gate contact for a drop, so
+# metal 1 takes it aside first.
+lassign [pin M44 s $track(C3,OFF)] x y
+rect m1 $x [expr {$y - 0.115}] [expr {$x + 0.6}] [expr {$y + 0.115}]
+drop C3,OFF [expr {$x + 0.6}] $y
 
 # ----------------------------------------------------------------------------
 # Risers between channels
@@ -540,7 +577,7 @@ via 1 80.2 $y_ncasc
 land C1,VCN 80.2
 land C3,VCN 80.2
 
-# VPC: M15, pfet cascode gates, M12, M32
+# VPC: M15, pfet cascode gates, M12
 vwire m2 147.0 $track(C3,VPC) $track(C1,VPC)
 land C1,VPC 147.0
 land C3,VPC 147.0
@@ -557,10 +594,11 @@ foreach x [list [lindex $ring_p 0] [lindex $ring_p 2]] {
 
 # label places on metal 3 also stretch their bus
 array set place_of {
-    C2,ICHG  190.0  C2,VBP 195.0  C4,VR0  20.0  C1,VPM     60.0  C3,ARM    205.0
-    C3,VG    50.0   C3,DA  35.0   C3,DB   60.0  C1,PA      70.0  C1,PB      70.0
-    C3,VCN   110.0  C3,VPC 155.0  C1,VCN  120.0 C1,OUT_MID 120.0 C3,BP_MID 120.0
-    C3,SA    100.0  C3,Y   150.0  C3,EN   210.0 C3,ENB     205.0
+    C2,ICHG 190.0  C2,VBP 195.0  C4,VR0 20.0   C1,VPM     60.0   C3,ARM    205.0
+    C3,VG   50.0   C3,DA  35.0   C3,DB  60.0   C1,PA      70.0   C1,PB     70.0
+    C3,VCN  110.0  C3,VPC 155.0  C1,VCN 120.0  C1,OUT_MID 120.0  C3,BP_MID 120.0
+    C3,SB   100.0  C3,LOW 150.0  C3,EN  210.0  C3,ENB     205.0  C3,OFF    150.0
+    C3,ARMB 212.0
 }
 foreach bus [array names place_of] {
     lappend taps($bus) $place_of($bus)
