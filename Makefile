@@ -126,11 +126,11 @@ demo: netlists flow $(PYTHON_READY)
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high,fs_typ,sf_typ
 
 crossings: netlists layout
-	signoff sim benches/crossings.toml core core_start core_enable leakage loop whole --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings.toml core core_start core_enable core_held leakage loop whole --corner $(CROSSINGS) --samples 0
 
 # 30 calibration and core start-up samples at each corner, outside CI
 mismatch: netlists layout
-	signoff sim benches/mismatch.toml calibration core_enable --samples 30
+	signoff sim benches/mismatch.toml calibration core_enable core_held --samples 30
 
 # whole conversion with the control's standard cells as transistors, clocked
 # by the loop and on a replay of the d_cosim OSC, at every corner, outside CI

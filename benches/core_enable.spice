@@ -1,6 +1,6 @@
-SUNCHILL ptat_core start, held-off injector and EN low, for mismatch
+SUNCHILL ptat_core start from a ramp and from EN, and EN low, for mismatch
 * ----------------------------------------------------------------------------
-* core_enable.spice : converter core start, injector and enable
+* core_enable.spice : converter core start and enable
 * ----------------------------------------------------------------------------
 
 .options reltol=1e-5 abstol=1e-15 method=gear gmin=1e-15
@@ -36,30 +36,14 @@ evpm   rep_d  0      xen.xcore.vpm  0  1
 vrep   rep_d  rep_dm 0
 xrep   rep_dm rep_g  0  0  sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Core held off, supply swept
-* ----------------------------------------------------------------------------
-
-* VPM is held at VDD by a source on the inner net, which keeps every mirror
-* off, so the source carries exactly what the injector pulls from VPM.
-vheld  vheld  0      {vdd}
-xheld  vheld  0      vheld  iheld  vbph  ptat_core
-xloadh vheld  vbph   vbp_load
-vichgh iheld  0      0.2
-vhold  xheld.vpm  vheld  0
-
 .control
 set num_threads=1
 
-* injector current with the core off, least over 1.5 to 1.95 V
-dc vheld 1.5 1.95 0.05
-let inject = -i(vhold)
-meas dc iheld_min min inject
-let inject_off_na = iheld_min * 1e9
-echo inject_off_na = $&inject_off_na
-
+* Every supply is 0 V at t = 0, so the run starts from the zero state. An
+* operating point there converged only through the transient fallback at
+* ss_cold over mismatch.
 save i(v.xramp.vchg) i(v.xen.vchg) i(vsen) i(vrep)
-tran 10u 6.5m 0 10u
+tran 10u 6.5m 0 10u uic
 
 * last exit from the 1% band before EN falls
 meas tran iramp find i(v.xramp.vchg) at=3.4m

@@ -60,11 +60,13 @@ class RunError(RuntimeError):
     pass
 
 
-def run_deck(folder, text, temp_c, spiceinit=SPICEINIT, name="loop"):
+def run_deck(folder, text, temp_c, spiceinit=SPICEINIT, name="loop", judged=None):
     """Write the deck into folder, run ngspice there and return its log.
 
     The run fails unless ngspice exits cleanly at temp_c, since the header's
-    corner temperature would otherwise win over the deck's own.
+    corner temperature would otherwise win over the deck's own. Error lines
+    that match the pattern judged are left to the caller, which must judge
+    them itself.
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit)
@@ -77,7 +79,9 @@ def run_deck(folder, text, temp_c, spiceinit=SPICEINIT, name="loop"):
     log_text = log.read_text(errors="replace")
 
     match = re.search(r"Doing analysis at TEMP = ([-0-9.eE+]+)", log_text)
-    if status != 0 or match is None or re.search(r"^\s*Error", log_text, re.M | re.I):
+    errors = [line for line in log_text.splitlines() if re.match(r"\s*Error", line, re.I)
+              and not (judged and re.fullmatch(judged, line.strip()))]
+    if status != 0 or match is None or errors:
         raise RunError(f"ngspice failed in {folder} (exit {status})")
     if abs(float(match.group(1)) - temp_c) > 1e-6:
         raise RunError(f"{folder}: ran at {match.group(1)} C, not {temp_c} C")

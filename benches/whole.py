@@ -56,6 +56,7 @@ GATE_V     = ROOT / "build" / "flow" / "sunchill_ctrl.v"
 GATE_SP    = ROOT / "build" / "flow" / "sunchill_ctrl.spice"
 AREA_CELLS = ROOT / "build" / "flow" / "sky130_fd_sc_hd_areas.spice"
 WAVE       = "conversion.txt"
+INPUTS     = "inputs.txt"
 
 # Logic needs looser tolerances than the calibration's loop runs, since the
 # count check resolves one count in about eleven and the standard cells stop
@@ -109,12 +110,13 @@ DECK = """\
 
 .control
 set num_threads=1
-save v(osc) v(done) v(overflow) v(noosc) v(xdut.xosc.ramp) i(vsupply) v(vsource) {saves}
+save v(osc) v(done) v(overflow) v(noosc) v(xdut.xosc.ramp) i(vsupply) v(vsource) v(clk_ref) v(rst_n) v(start) {saves}
 stop when v(done) > {done_level}
 tran 50n {stop} 0 500n
 {finals}
 let supply_power = -i(vsupply)*v(vsource)
 wrdata {wave} v(osc) v(done) v(xdut.xosc.ramp) supply_power
+wrdata {inputs} v(clk_ref) v(rst_n) v(start)
 quit
 .endc
 .end
@@ -209,10 +211,10 @@ def compile_logic(folder):
         raise RunError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def timed_run(folder, deck, temp_c, name):
+def timed_run(folder, deck, temp_c, name, judged=None):
     """run_deck, and the CPU seconds that ngspice took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run_deck(folder, deck, temp_c, name=name)
+    log = run_deck(folder, deck, temp_c, name=name, judged=judged)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -255,15 +257,30 @@ def convert(name, view, temp_c, vdd, vref, header, netlist, work):
                        reset=RESET_S, start=START_S, width=START_WIDTH_S, options=OPTIONS[view],
                        done_level=DONE_LEVEL * vdd,
                        saves=" ".join(f"v({net})" for net in BITS), stop=STOP_S,
-                       finals=final_lines(nets), wave=wave.name)
+                       finals=final_lines(nets), wave=wave.name, inputs=INPUTS)
 
-    log, cpu_s = timed_run(folder, deck, temp_c, "conversion")
+    judged = conversion.REVERSAL.pattern if view == "cosim" else None
+    log, cpu_s = timed_run(folder, deck, temp_c, "conversion", judged=judged)
     finals = read_finals(log, nets, folder)
     try:
         time, traces = period.read_wrdata(wave, columns=4, repeated_times=True)
-        return measure(time, traces, finals, vdd, cpu_s)
+        figures, done_s = measure(time, traces, finals, vdd, cpu_s)
+        if view == "cosim":
+            figures.update(reversals(log, folder / INPUTS, time, traces[:, 0], vdd))
+        return figures, done_s
     except ValueError as error:
         raise RunError(f"{folder}: {error}") from None
+
+
+def reversals(log, inputs, time, osc, vdd):
+    """Steps that the Icarus side ran ahead, none of them across an input edge."""
+    found = conversion.time_reversals(log)
+    input_time, levels = period.read_wrdata(inputs, columns=3, repeated_times=True)
+    edges = [period.crossings(time, osc, vdd / 2, edge=edge) for edge in period.EDGES]
+    edges += [period.crossings(input_time, levels[:, column], vdd / 2, edge=edge)
+              for column in range(3) for edge in period.EDGES]
+    longest = conversion.check_reversals(found, np.concatenate(edges))
+    return {"cosim_reversals": len(found), "cosim_reversal_ns": longest * 1e9}
 
 
 def measure(time, traces, finals, vdd, cpu_s):

@@ -44,11 +44,14 @@ The blocks of the macro are shown below.
 
 The converter ptat_core is a 2:1 nfet_01v8 pair over R0 (res_high_po, ten
 segments of 0.35 um by 210 um, 2.10 MOhm at 27 C) with nfet cascodes on both
-pair drains, a cascoded pfet mirror, a leaky start-up leg that a core mirror
-switches off, a cascoded output mirror and a bias leg (VBP) for the
-comparator and one-shot. The comparator has a PMOS input pair on a cascoded
-tail with an NMOS mirror load and a common-source second stage, and RAMP
-crossing VREF trips it through the NMOS. The one-shot holds the reset switch of C0 while the
+pair drains, a cascoded pfet mirror, a cascoded output mirror and a bias leg
+(VBP) for the comparator and one-shot. Its start-up leg injects into the
+mirror while the cascode bias legs carry nothing or while V(R0) shows less
+than about 0.6·I0, so the core starts on the supply's level. Its enable EN,
+held high in the macro, turns the core, the VBP bias and the injector off.
+The comparator has a PMOS input pair on a cascoded tail with an NMOS mirror
+load and a common-source second stage, and RAMP crossing VREF trips it
+through the NMOS. The one-shot holds the reset switch of C0 while the
 comparator output is low and stretches it by at most 50 ns. sunchill_ctrl is
 synthesised on sky130_fd_sc_hd.
 
@@ -757,7 +760,7 @@ about one LSB.
 ========
 
 The supply current of the analog loop by branch is given below at tt (1.8 V,
-27 C), from `make power-branches` (run at commit e116f97) on the schematic
+27 C), from `make power-branches` (run at commit 77b81f4) on the schematic
 cells, averaged over eight oscillator periods of a settled loop, beside the
 budget lines of the design.
 
@@ -770,42 +773,49 @@ budget lines of the design.
      - Share
      - Budget line
    * - Core, two branches
-     - 20.04 nA
-     - 26.2%
+     - 19.76 nA
+     - 25.4%
      - 20 nA
    * - Cascode bias legs
-     - 9.75 nA
-     - 12.7%
+     - 9.59 nA
+     - 12.3%
      - 10 nA
    * - VBP bias leg (comparator and one-shot)
-     - 10.02 nA
-     - 13.1%
+     - 9.89 nA
+     - 12.7%
      - 10 nA
-   * - Start-up leg
-     - 3.94 nA
-     - 5.1%
+   * - Start-up leg, after start
+     - 0.29 nA
+     - 0.4%
      - 0.01 nA
+   * - Enable devices, EN high
+     - below 0.001 nA
+     - 0.0%
+     - leakage only
    * - Output mirror (ICHG)
-     - 10.02 nA
-     - 13.1%
+     - 9.88 nA
+     - 12.7%
      - 10 nA
    * - Comparator, both stages
-     - 20.65 nA
-     - 27.0%
+     - 26.34 nA
+     - 33.8%
      - 40 nA
    * - One-shot
-     - 2.07 nA
+     - 2.10 nA
      - 2.7%
      - 15 nA
    * - Analog loop
-     - 76.48 nA (0.138 uW)
+     - 77.85 nA (0.140 uW)
      - 100%
      - 105 nA
 
 The start-up leg exceeds its line because the line was written for the
-injector alone, which carries 0.09 pA once the core runs. The leg's mirror
-pull-up (M27) carries 3.9 nA for as long as the core runs, which keeps the
-start reliable at every temperature (Section 1.3 of the design notes).
+injector alone, which carries 0.07 pA once the core runs. The leg's level
+detector keeps its sense mirror (M30, M31) at 0.28 nA, and the leaker M44 adds
+0.013 nA, for as long as the core runs. The detector needs no reference of its
+own, because it reads the core's V(R0), and it lets the core start on the
+supply's level at every corner (Section 8.2 of the design notes). The first
+drawn core's leg drew 3.94 nA.
 
 The power of the whole circuit is measured at tt in two transistor-level
 runs that join at OSC, because the kit's flops cannot be clocked by the loop's
@@ -851,7 +861,7 @@ Section 6.3).
 ==========
 
 The converter core is drawn by layout/ptat_core.tcl in Magic and shown below
-(`make plot`). It measures 229 um by 76.5 um (17,515 um²) and is DRC clean in
+(`make plot`). It measures 229 um by 70.5 um (16,141 um²) and is DRC clean in
 KLayout and Magic with an LVS match (signoff/ptat_core.toml). The pair is a
 common-centroid row D M1A M2 M1B D, the mirror units are interdigitated with
 dummies, R0 is twelve strips with a dummy at each end, and a substrate guard
@@ -942,5 +952,5 @@ The limitations below apply to the figures of this datasheet.
 - WINDOW below 4 gives the window of WINDOW = 4 (Section 3).
 - The model is judged at -40 C and +40 C, and at -20, 0 and +30 C outside
   its fit. The model sweep is fitted on the schematic cells.
-- The start-up leg draws 3.9 nA after start, above its budget line of
+- The start-up leg draws 0.29 nA after start, above its budget line of
   0.01 nA (Section 9).

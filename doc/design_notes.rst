@@ -1961,8 +1961,11 @@ alone (the core_start bench's cases, or the whole set at the crossings).
    * - Two cores in one DC operating point at ss_cold gave a false point of
        195 nA in ICHG.
      - Convergence, not a third state. The same core alone finds 7.27 nA.
-     - The held-off core is swept alone, with the other cores of the deck at
-       0 V supply.
+     - The held-off core is swept alone in its own bench (core_held), at
+       the kit's usual gmin of 1 pS, since its inner nodes sit behind off
+       devices. The start cases run from the zero state (uic), because
+       their operating point at 0 V supply needed ngspice's transient
+       fallback at ss_cold over mismatch.
    * - The core's supply current with EN low read 0.48 to 0.61 nA.
      - It was read 0.5 ms after EN fell, while the VCN diodes still
        discharged through M45 against M44.
@@ -2065,3 +2068,28 @@ on the schematic core, with the cascoded comparator tail of Section 8.1,
 reads 0.663 C/V at tt, 0.671 C/V at ss_cold and 0.681 C/V at ff_hot
 (`signoff sim signoff/sunchill.toml supply --schematic` at commit f7127a3),
 against 2.64 C/V at tt before both repairs.
+
+8.4 Time reversals of the d_cosim conversion
+--------------------------------------------
+
+The first clean-clone CI run after the core redesign (commit 77b81f4)
+failed the whole bench at ss_cold. The conversion itself finished (DONE at
+4.768 ms, COUNT 7 against 7.36), but the log held three lines "Error: time
+reversal (0.004768380231->0.004768378719) in Icarus Shim VPI!", and the
+bench fails on any error line. ngspice had rejected a time step around the
+rising DONE edge after the Icarus side had already run to the step's end,
+1.5 ns ahead, and the shim, which cannot go back, waited until ngspice
+caught up. The same run with the first drawn core had never taken such a
+step back, so the failure came with the new analog timing, not with the
+control.
+
+A reversal can change the conversion only if an input of the control changed
+inside it, since the Verilog side would then see that edge late. The bench
+therefore no longer fails on the reversal lines alone. It reads each one
+(sunchill/conversion.py, with pytest cases for a clean log, an edge inside a
+reversal or within 10 ns of it, and garbled lines), takes the mid-supply
+crossings of CLK_REF, RST_N, START and OSC from the same run, and fails if
+any of them lies inside a reversal widened by 10 ns on each side. Every
+other error line still fails the run. At ss_cold the three reversals lie
+1.5 ns long at most, and no input edge is near them (`signoff sim
+signoff/sunchill.toml whole --corner ss_cold`, 43 CPU-s).

@@ -368,8 +368,8 @@ of PR-3 and PR-5 are not yet covered.
        Section 8.2).
      - own row core_start_final on the core alone at every corner (ramps of
        1 us, 1 ms, 10 ms and 100 ms, a sag to 1.0 V, EN rising, 1.5 ms);
-       core_start_mismatch at ff_hot over 30 samples and at tt and ss_cold
-       over 8; the same cases at the six crossings, outside CI.
+       core_start_mismatch over 8 samples at every corner in CI and 30 in
+       make mismatch; the same cases at the six crossings, outside CI.
    * - CR-8
      - moderate
      - 2.64 C/V at tt, two thirds of it from the capacitance of the W = 64 um

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -11,6 +12,9 @@ from sunchill import period
 COUNT_BITS   = 16
 DIVIDE       = 4
 LOGIC_MARGIN = 0.2
+EDGE_GUARD_S = 10e-9
+
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
 
 
 # ----------------------------------------------------------------------------
@@ -98,3 +102,48 @@ def average(time, value, start_s, stop_s):
     time, value = time[inside], value[inside]
     area = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
     return float(area / (time[-1] - time[0]))
+
+
+# ----------------------------------------------------------------------------
+# Co-simulation time reversals
+# ----------------------------------------------------------------------------
+
+def time_reversals(log_text):
+    """(ahead, back) pairs of every step that the Icarus side ran ahead of ngspice.
+
+    ngspice can reject a time step after the Verilog simulation has already
+    advanced to its end, and the Icarus shim cannot go back, so it reports the
+    reversal and waits until ngspice catches up.
+    """
+    found = []
+    for line in log_text.splitlines():
+        line = line.strip()
+        if not line.startswith("Error: time reversal"):
+            continue
+        match = REVERSAL.fullmatch(line)
+        if match is None:
+            raise ValueError(f"unreadable reversal line: {line!r}")
+        ahead, back = float(match.group(1)), float(match.group(2))
+        if not (math.isfinite(ahead) and math.isfinite(back) and 0.0 <= back < ahead):
+            raise ValueError(f"reversal from {ahead!r} s back to {back!r} s is not a step back")
+        found.append((ahead, back))
+    return found
+
+
+def check_reversals(reversals, edges, guard_s=EDGE_GUARD_S):
+    """Longest reversal in seconds, or ValueError if an input edge falls in one.
+
+    An input edge inside a reversal, or within guard_s of it, may have reached
+    the Verilog side late, so the conversion could differ from the circuit's.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (edges.ndim == 1 and np.all(np.isfinite(edges))):
+        raise ValueError("input edges must be a list of finite times")
+    longest = 0.0
+    for ahead, back in reversals:
+        inside = edges[(edges >= back - guard_s) & (edges <= ahead + guard_s)]
+        if inside.size:
+            raise ValueError(f"input edge at {inside[0]:.10g} s lies in the reversal "
+                             f"from {ahead:.10g} s back to {back:.10g} s")
+        longest = max(longest, ahead - back)
+    return longest

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from sunchill.conversion import (average, count_error, expected_count, first_rise, logic_level,
-                                 oscillator_hz, read_count, window_s)
+from sunchill.conversion import (average, check_reversals, count_error, expected_count, first_rise,
+                                 logic_level, oscillator_hz, read_count, time_reversals, window_s)
 
 VDD = 1.8
 
@@ -118,3 +118,45 @@ def test_average_refuses_an_interval_outside_the_run():
         average(time, np.ones_like(time), 3e-3, 5e-3)
     with pytest.raises(ValueError):
         average(time, np.ones_like(time), 2e-3, 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Co-simulation time reversals
+# ----------------------------------------------------------------------------
+
+REVERSAL_LOG = """\
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Error: time reversal (0.004768380231->0.004768378719) in Icarus Shim VPI!
+Error: time reversal (0.004768380231->0.004768379694) in Icarus Shim VPI!
+24: condition met: stop  when v(done) > 1.35
+"""
+
+
+def test_reversals_read_from_the_log():
+    found = time_reversals(REVERSAL_LOG)
+    assert found == [(0.004768380231, 0.004768378719), (0.004768380231, 0.004768379694)]
+    assert time_reversals("Doing analysis at TEMP = 27.0\n") == []
+
+
+def test_longest_reversal_away_from_edges():
+    found = time_reversals(REVERSAL_LOG)
+    assert check_reversals(found, [1e-3, 4.7e-3, 4.8e-3]) == pytest.approx(1.512e-9, rel=1e-6)
+    assert check_reversals([], [1e-3]) == 0.0
+
+
+def test_an_edge_inside_a_reversal_fails():
+    found = time_reversals(REVERSAL_LOG)
+    with pytest.raises(ValueError):
+        check_reversals(found, [1e-3, 0.0047683790])
+    # an edge just after the step that ran ahead is caught by the guard
+    with pytest.raises(ValueError):
+        check_reversals(found, [0.004768380231 + 5e-9])
+
+
+def test_garbled_reversal_lines_fail():
+    with pytest.raises(ValueError):
+        time_reversals("Error: time reversal (0.0047->) in Icarus Shim VPI!\n")
+    with pytest.raises(ValueError):
+        time_reversals("Error: time reversal (0.0047->0.0048) in Icarus Shim VPI!\n")
+    with pytest.raises(ValueError):
+        check_reversals([(2e-3, 1e-3)], [float("nan")])

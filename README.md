@@ -309,7 +309,11 @@ edges, and every output is loaded with 5 fF. At every corner the control is
 its routed gate-level netlist in Icarus through d_cosim. The bench fails
 unless DONE rises with NOOSC low and COUNT is within one count of the count
 that the same run's OSC frequency predicts over 64 reference periods, and it
-prints that frequency for the function rows.
+prints that frequency for the function rows. Icarus cannot take back a time step
+that ngspice rejects after the Verilog side has run to its end, so the shim
+reports a time reversal and waits. The bench reads every such report, fails
+if an edge of CLK_REF, RST_N, START or OSC lies within 10 ns of one, and
+prints their number and the longest (cosim_reversals, cosim_reversal_ns).
 
 The power rows are measured at tt in two transistor-level runs that join at
 OSC, because the kit's flops cannot be clocked by the loop's own OSC in
@@ -360,10 +364,10 @@ supply steps. The core_start bench runs the core alone from supply ramps of
 rising on a steady supply, and prints for each case the time after the
 supply or EN is final at which the current last leaves a 1% band around its
 end value. The core_enable bench repeats the 1 ms ramp and EN cases in a
-span short enough for mismatch samples, holds a second core off by a source
-on its VPM net while the supply is swept from 1.5 V to 1.95 V to read the
-injector's current, and reads the core's supply current 2.5 ms after EN
-falls. The loop bench closes the comparator, one-shot and timing
+span short enough for mismatch samples and reads the core's supply current
+2.5 ms after EN falls. The core_held bench holds the core off by a source on
+its VPM net while the supply is swept from 1.5 V to 1.95 V, and reads the
+injector's current from that source. The loop bench closes the comparator, one-shot and timing
 capacitor around a bench current of 10 nA·T/300 K. The leakage bench holds
 RAMP and ICHG 50 mV below VREF with the comparator and one-shot in their ramp
 state.
