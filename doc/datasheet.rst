@@ -199,7 +199,7 @@ The rows of the specification are given below with their limits and figures
 at the three corners of sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.95 V, +40 C, resistors and
 capacitors low). Every figure comes from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit 85e2380. "Extracted core" means that ptat_core
+signoff/sunchill.toml` at commit 693e143. "Extracted core" means that ptat_core
 is its Magic extraction and the timing capacitor, comparator and one-shot
 their schematics. An empty cell is a corner that the row does not name.
 
@@ -215,75 +215,75 @@ their schematics. An empty cell is a corner that the row does not name.
      - Source
    * - cal_error_tt: calibrated error, -40 C to +40 C, typical
      - ≤ 1.5 C
-     - 0.241 C
+     - 0.197 C
      -
      -
      - whole loop, extracted core
    * - cal_error_corners: the same at every corner, one K_TC
      - ≤ 2.5 C
-     - 0.241 C
-     - 0.084 C
+     - 0.197 C
+     - 0.163 C
      - 0.208 C
      - whole loop, extracted core
    * - cal_error_55: -55 C to +40 C, typical (stretch)
      - ≤ 1.0 C
-     - 0.575 C
+     - 0.547 C
      -
      -
      - whole loop, extracted core
    * - function_tt: oscillator frequency at 27 C, typical
      - 12 to 50 kHz
-     - 22.55 kHz
+     - 22.92 kHz
      -
      -
      - macro conversion, extracted core
    * - function_corners: frequency at every corner
      - 10 to 200 kHz
-     - 22.55 kHz
-     - 14.85 kHz
-     - 29.87 kHz
+     - 22.92 kHz
+     - 15.08 kHz
+     - 30.37 kHz
      - macro conversion, extracted core
    * - core_startup: core within 1% after a 1 ms ramp
      - ≤ 1.5 ms
-     - 1.056 ms
-     - 1.084 ms
-     - 1.045 ms
+     - 1.041 ms
+     - 1.063 ms
+     - 1.032 ms
      - core, extracted
    * - startup_mismatch: periods from 1.5 ms to 3 ms, 30 samples
      - ≥ 10
      -
-     - 19 to 24
+     - 19 to 23
      -
      - whole loop, extracted core
    * - supply_sensitivity: 1.5 V to 1.95 V at 27 C
      - ≤ 4 C/V
-     - 2.64 C/V
-     - 2.51 C/V
-     - 2.78 C/V
+     - 0.684 C/V
+     - 0.689 C/V
+     - 0.722 C/V
      - whole loop, extracted core
    * - ramp_settle: period error from 2 ms after a 1 ms ramp
      - ≤ 1%
-     - 4e-4 %
+     - 3e-4 %
      - 8e-4 %
-     - 4e-7 %
+     - 5e-7 %
      - whole loop, extracted core
    * - power_tt: whole circuit at 1.8 V, 27 C
      - ≤ 0.5 uW
-     - 0.165 uW
+     - 0.168 uW
      -
      -
      - d_cosim conversion and standard-cell replay, extracted core (Section 9)
    * - power_stretch: the same (stretch)
      - ≤ 0.25 uW
-     - 0.165 uW
+     - 0.168 uW
      -
      -
      - as power_tt
    * - model_agreement: model against the whole loop at -40 C and +40 C
      - ≤ 1%
-     - 0.084%
-     - 0.081%
-     - 0.144%
+     - 0.255%
+     - 0.279%
+     - 0.234%
      - model against the whole loop, extracted core
    * - logic_bench: errors of the self-checking bench
      - 0
@@ -328,6 +328,48 @@ The project's own rows follow, from the same run.
      - ss_cold
      - ff_hot
      - Source
+   * - model_agreement_off_fit: the model at -20, 0 and +30 C, outside its fit
+     - ≤ 1%
+     - 0.184%
+     - 0.206%
+     - 0.153%
+     - model against the whole loop, extracted core
+   * - supply_budget: supply sensitivity, design budget
+     - ≤ 1.5 C/V
+     - 0.684 C/V
+     - 0.689 C/V
+     - 0.722 C/V
+     - whole loop, extracted core
+   * - core_i0: I0 at 27 C
+     - 9 to 11 nA
+     - 9.882 nA
+     -
+     -
+     - core, extracted
+   * - core_start_final: core within 1% after its supply or EN is final, six cases
+     - ≤ 1.5 ms
+     - 0.188 ms
+     - 0.161 ms
+     - 0.339 ms
+     - core, extracted
+   * - core_start_mismatch: the 1 ms ramp and EN cases, 8 samples
+     - ≤ 1.5 ms
+     - 0.147 to 0.218 ms
+     - 0.147 to 0.180 ms
+     - 0.308 to 0.366 ms
+     - core, extracted
+   * - core_inject_off: injector with the core held off, 8 samples
+     - ≥ 1 nA
+     - 16.9 to 17.2 uA
+     - 18.1 to 18.5 uA
+     - 19.3 to 19.6 uA
+     - core, extracted
+   * - core_en_low: core supply current with EN low
+     - ≤ 1 nA
+     - 0.159 nA
+     - 0.129 nA
+     - 0.167 nA
+     - core, extracted
    * - conversion_done: DONE rises, gate-level control
      - ≥ 1
      - 1
@@ -336,9 +378,9 @@ The project's own rows follow, from the same run.
      - macro conversion, extracted core, d_cosim
    * - conversion_count: COUNT against the run's frequency
      - ≤ 1 count
-     - 0.01
-     - 0.25
-     - 0.42
+     - 0.19
+     - 0.36
+     - 0.17
      - macro conversion, extracted core, d_cosim
    * - replay_done, replay_count: the control's standard cells on the
        replayed OSC against the d_cosim DONE and COUNT
@@ -355,55 +397,55 @@ The project's own rows follow, from the same run.
      - see Section 12
    * - core_supply: core current, 1.5 V to 1.95 V
      - ≤ 0.27 %/V
-     - 0.097 %/V
-     - 0.161 %/V
-     - 0.095 %/V
+     - -0.014 %/V
+     - 0.075 %/V
+     - -0.027 %/V
      - core, extracted
-   * - core_startup_leak: start-up leg once the core runs
+   * - core_startup_leak: injector once the core runs
      - ≤ 10 pA
-     - 0.096 pA
-     - 0.0006 pA
-     - 0.41 pA
+     - 0.072 pA
+     - 0.0005 pA
+     - 0.30 pA
      - core, extracted
    * - core_step_overshoot: I0 after 10 us supply steps
      - ≤ 10%
-     - 2e-5 %
-     - 6e-5 %
-     - 1e-5 %
+     - 0.18 %
+     - 0.26 %
+     - 0.056 %
      - core, extracted
    * - core_step_settle: I0 back within 0.1%
      - ≤ 400 us
-     - 218 us
-     - 257 us
-     - 190 us
+     - 176 us
+     - 207 us
+     - 154 us
      - core, extracted
    * - loop_stretch: reset stretch
      - ≤ 50 ns
-     - 32.3 ns
-     - 41.4 ns
-     - 31.0 ns
+     - 30.5 ns
+     - 41.3 ns
+     - 29.6 ns
      - loop, schematic
    * - loop_supply_delay: loop delay change with supply
      - ≤ 0.11 us/V
-     - -0.046 us/V
-     - -0.071 us/V
-     - -0.033 us/V
+     - -0.031 us/V
+     - -0.035 us/V
+     - -0.023 us/V
      - loop, schematic
    * - ramp_leakage: RAMP leakage against I0
      - ≤ 270 ppm
-     - 9.3 ppm
+     - 9.4 ppm
      - 0.16 ppm
-     - 33.9 ppm
+     - 34.4 ppm
      - leakage bench, extracted core
    * - startup_frequency: every mismatch sample, 30 samples
      - ≥ 10 kHz
      -
-     - 13.30 to 16.26 kHz
+     - 13.29 to 16.25 kHz
      -
      - whole loop, extracted core
    * - cal_error_mismatch: 8 samples, each trimmed at its own points
      - ≤ 1.5 C
-     - 0.072 to 0.378 C
+     - 0.100 to 0.510 C
      -
      -
      - whole loop, extracted core
@@ -417,9 +459,9 @@ The project's own rows follow, from the same run.
 The drawn core alone (signoff/ptat_core.toml, the same CI run) is DRC clean in
 KLayout and Magic, matches its schematic in LVS, and meets its own supply row.
 The four planted faults were all caught in that run: no_pair_cascodes by
-core_supply (13.9 to 19.2 %/V), missing_via by LVS, bias_leg_on_r0 by
-model_agreement (1.85 to 2.22%) and count_enable by logic_bench (18 crossing
-errors of the routed netlist).
+core_supply (13.95 to 19.28 %/V), missing_via by LVS, bias_leg_on_r0 by core_i0
+(6.53 nA) and count_enable by logic_bench (18 crossing errors of the
+routed netlist).
 
 The oscillator frequency against temperature is plotted below at each corner,
 from the calibration bench on the schematic core (left) and on the extracted
@@ -457,7 +499,8 @@ rows judge. The derivation solves the 2:1 pair from the BSIM4 currents of its
 nfet_01v8 bin and R0 from the res_high_po card, and takes the single value
 that minimises the worst predicted residual over -40 C to +40 C. The card
 terms and the simulated core are compared below (`make core-curvature`, tt,
-ptat_core alone with ICHG held at 0.2 V).
+ptat_core alone with ICHG held at 0.2 V, run at commit 693e143 on the redrawn
+core's schematic).
 
 .. list-table::
    :header-rows: 1
@@ -480,16 +523,16 @@ ptat_core alone with ICHG held at 0.2 V).
      -
    * - V(R0) at 300 K
      - 21.109 mV
-     - 21.016 mV
+     - 21.010 mV
    * - V(R0)/T at -55 C, relative to 300 K
      - 1.02422
-     - 1.02292
+     - 1.02282
    * - Best single K_TC, -40 C to +40 C
      - 6.090e-4 /K (shipped)
-     - 6.074e-4 /K
+     - 6.130e-4 /K
    * - Worst residual of the -20/+30 C trim with it, -40 C to +40 C
      - 0.083 C
-     - 0.081 C
+     - 0.083 C (0.086 C with the shipped value)
 
 The first-order value of the reference design, TC1 + K'T2, is within 4% of
 the shipped one. Folding TC2 of the resistor into the constant gives
@@ -588,8 +631,9 @@ The same errors are plotted below against temperature, on the schematic core
 .. image:: calibration_error.png
 
 The fitted model extends the comparison from -55 C to +40 C in 1 C steps,
-through the RTL counter at WINDOW = 15 (`make model-sweep`, run at commit e116f97,
-model fitted on the schematic cells). Its worst errors are given below.
+through the RTL counter at WINDOW = 15 (`make model-sweep`, run at commit
+693e143 with the period law of Section 1, model fitted on the schematic
+cells, 238 CPU-s). Its worst errors are given below.
 
 .. list-table::
    :header-rows: 1
@@ -601,20 +645,20 @@ model fitted on the schematic cells). Its worst errors are given below.
      - Linear, -40 C to +40 C
      - Linear, -55 C to +40 C
    * - tt
-     - 0.098 C
-     - 0.098 C
-     - 0.935 C
-     - 1.940 C
+     - 0.127 C at -40 C
+     - 0.208 C at -51 C
+     - 1.023 C at -40 C
+     - 2.121 C at -55 C
    * - ss_cold
-     - 0.105 C
-     - 0.110 C
-     - 0.937 C
-     - 2.025 C
+     - 0.169 C at -38 C
+     - 0.279 C at -55 C
+     - 1.061 C at -40 C
+     - 2.208 C at -55 C
    * - ff_hot
-     - 0.086 C
-     - 0.099 C
-     - 0.850 C
-     - 1.800 C
+     - 0.067 C at +3 C
+     - 0.106 C at -55 C
+     - 0.895 C at -40 C
+     - 2.021 C at -55 C
 
 No conversion of the sweep failed. The model leaves out mismatch and the
 loop's own curvature beyond its fitted form, so its errors are lower than
@@ -837,23 +881,23 @@ schematics.
      - Current at 1.8 V
    * - Analog loop, d_cosim conversion
      - power_loop_uw
-     - 0.1378 uW
-     - 76.6 nA
+     - 0.1403 uW
+     - 78.0 nA
    * - Control, standard cells on the replayed OSC
      - power_ctrl_uw
-     - 0.0268 uW
-     - 14.9 nA
+     - 0.0269 uW
+     - 15.0 nA
    * - OSC pin of the control, VDD times the charge of its rising edges
      - power_osc_pin_uw
      - 0.0003 uW
      - 0.16 nA
    * - Whole circuit
      - power_uw
-     - 0.1649 uW
-     - 91.6 nA
+     - 0.1676 uW
+     - 93.1 nA
 
 The whole circuit meets power_tt (0.5 uW) and the stretch row power_stretch
-(0.25 uW). The control draws 14.9 nA against its budget line of 20 nA.
+(0.25 uW). The control draws 15.0 nA against its budget line of 20 nA.
 `make conversion-corners` runs the replay at every corner (design notes,
 Section 6.3).
 
@@ -875,9 +919,11 @@ form). The timing capacitor, comparator and one-shot are not drawn.
 ============
 
 `make mismatch` ran 30 fixed-seed mismatch samples of the calibration bench
-at each corner with the extracted core, each sample trimmed at its own
--20 C and +30 C points with the kit's K_TC. Its results are given below. No
-sample failed, and every sample oscillated and settled at every temperature.
+at each corner with the extracted first drawn core, each sample trimmed at
+its own -20 C and +30 C points with the kit's K_TC. Its results are given
+below. No sample failed, and every sample oscillated and settled at every
+temperature. This run has not been repeated on the redrawn core, whose 8
+samples at tt in CI give 0.100 C to 0.510 C (Section 4).
 
 .. list-table::
    :header-rows: 1
@@ -910,6 +956,31 @@ sample failed, and every sample oscillated and settled at every temperature.
 
 The same 30-sample start-up run at ss_cold (startup_mismatch and
 startup_frequency) is part of sign-off, and its figures are in Section 4.
+
+The core's own start over mismatch was run by `make mismatch` at commit
+693e143 on the redrawn, extracted core, 30 samples at each corner. Its
+results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Corner
+     - Samples
+     - Within 1% after the 1 ms ramp or EN, worst case
+     - Held-off injector, least
+   * - tt
+     - 30
+     - 0.172 ms to 0.218 ms
+     - 16.7 uA
+   * - ss_cold
+     - 30
+     - 0.145 ms to 0.180 ms
+     - 17.9 uA
+   * - ff_hot
+     - 30
+     - 0.308 ms to 0.418 ms
+     - 19.1 uA
 
 12. Limitations and unmet rows
 ==============================

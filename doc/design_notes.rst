@@ -957,6 +957,55 @@ bias of the comparator and one-shot is seen by the whole loop only, and
 model_agreement read 2.03% at tt, 1.85% at ss_cold and 2.22% at ff_hot. The
 slip has not been run against the present form.
 
+The tables above are from the first-cut core and comparator. The CI run at
+commit 693e143, on the redrawn core (Section 8.2) and the cascoded comparator
+tail (Section 8.1), gives the figures below. The model runs slow against
+the loop by 0.14% to 0.28% everywhere. The cause of that common offset was
+not examined.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model_agreement (-40 C, +40 C)
+     - 0.255%
+     - 0.279%
+     - 0.234%
+   * - model_agreement_off_fit (-20, 0, +30 C)
+     - 0.184%
+     - 0.206%
+     - 0.153%
+   * - Model delay a + b/I0 at -40 C, +40 C
+     - 2.309 us, 1.797 us
+     - 2.660 us, 2.079 us
+     - 1.930 us, 1.494 us
+   * - a
+     - -0.072 us
+     - -0.040 us
+     - -0.099 us
+   * - b
+     - 19.10 fC
+     - 19.65 fC
+     - 18.49 fC
+   * - Worst residual of the fit
+     - 0.0065 us
+     - 0.0061 us
+     - 0.0065 us
+   * - CPU time of the bench
+     - 227 s
+     - 262 s
+     - 261 s
+
+With the cascoded comparator tail the fixed part a fits slightly negative, at
+2% to 7% of the whole delay. The loop delay falls a little faster with
+temperature than 1/I0, and a takes up that slope. The whole delay stays
+positive over the counter's range, which the fit checks, and the residual
+halved against the first cut.
+
 5.3 Sweep of the model
 ----------------------
 
@@ -1010,6 +1059,15 @@ of the divided clock. The model's nonlinear error stays near 0.1 C, below the
 0.24 C that the calibration bench reads on the whole loop at tt. The model's
 I0(T) holds only the curvature that its three fit points give it, so the
 sweep does not stand in for the calibration rows.
+
+The sweep was run again at commit 693e143, on the redrawn core and the
+cascoded comparator (schematics), in 238 CPU-s and 4 min 1 s of wall time.
+Its worst errors are 0.127, 0.169 and 0.067 C nonlinear from -40 C to +40 C
+and 0.208, 0.279 and 0.106 C from -55 C at tt, ss_cold and ff_hot, against
+1.023, 1.061 and 0.895 C linear from -40 C. The fit gave a = -0.072, -0.041
+and -0.099 us and b = 19.11, 19.65 and 18.49 fC with worst residuals of
+0.0065, 0.0060 and 0.0065 us. The schematic core's output node now holds
+3.8 fF at ss_cold, since the cascode on ICHG is W = 8 um.
 
 5.4 Failures met
 ----------------
@@ -1587,13 +1645,13 @@ The replayed OSC edges took 0.55 ns rising and 0.22 ns falling at ss_cold, and
 7. CPU budget of the CI job
 ===========================
 
-The CI job ran on a clean clone of commit 85e2380 with an empty HOME in
-27 min 9 s of wall time and 111 CPU-minutes on 8 cores. The time of each
-bench of `signoff run signoff/sunchill.toml` in that run is given below. Each
-run is one ngspice or Icarus process on one thread, and its time is taken
-from the first and last file of its run folder, so it is wall time on a
-loaded machine and bounds its CPU time from above. The spec check took
-1,264 s and the faults 199 s.
+The CI job ran on a clean clone of commit 693e143 with an empty HOME in
+22 min 40 s of wall time and 121 CPU-minutes on 8 cores. The time of each
+bench of `signoff run signoff/sunchill.toml` in that run is given below.
+Each run is one ngspice or Icarus process on one thread, and its time is
+taken from the first and last file of its run folder, so it is wall time on
+a loaded machine and bounds its CPU time from above. The spec check took
+1,088 s and the faults 129 s.
 
 .. list-table::
    :header-rows: 1
@@ -1604,73 +1662,90 @@ loaded machine and bounds its CPU time from above. The spec check took
      - Sum of runs
      - Longest run
      - Note
-   * - whole
-     - 3
-     - 1,364 s
-     - 1,262 s (tt)
-     - tt: d_cosim 50 s, replay 1,155 s CPU, loop-clocked cells 546 s CPU
-       beside them
    * - calibration
      - 11
-     - 2,641 s
-     - 309 s
+     - 3,137 s
+     - 363 s
      - three corners and 8 mismatch samples at tt
+   * - whole
+     - 3
+     - 1,190 s
+     - 1,086 s (tt)
+     - tt: d_cosim conversion, replay 1,014 CPU-s and loop-clocked cells
+       163 CPU-s beside it
    * - startup
      - 30
-     - 682 s
-     - 28 s
+     - 860 s
+     - 34 s
      - mismatch samples at ss_cold
-   * - supply
-     - 3
-     - 356 s
-     - 131 s
-     -
    * - model
      - 3
-     - 304 s
-     - 109 s
+     - 648 s
+     - 226 s
+     - five loop fits and five whole-loop runs a corner
+   * - supply
+     - 3
+     - 409 s
+     - 150 s
      -
    * - ramp
      - 3
-     - 190 s
-     - 79 s
+     - 227 s
+     - 88 s
      -
    * - loop
      - 3
-     - 156 s
-     - 53 s
+     - 123 s
+     - 43 s
      -
+   * - core_start
+     - 3
+     - 107 s
+     - 37 s
+     - six cases on the core alone, 103 ms
    * - flow
      - 1
-     - 143 s
-     - 143 s
+     - 100 s
+     - 100 s
      - stock OpenROAD flow and two timing sessions
+   * - core_enable
+     - 27
+     - 65 s
+     - 4 s
+     - nominal and 8 samples at every corner
    * - logic
      - 1
-     - 40 s
-     - 40 s
+     - 32 s
+     - 32 s
      - RTL and routed netlist, five benches each, and crossings
    * - core
      - 3
-     - 9 s
-     - 3 s
+     - 12 s
+     - 4 s
      -
+   * - core_held
+     - 24
+     - 3 s
+     - 1 s
+     - DC sweep, 8 samples at every corner
    * - leakage
      - 3
-     - 4 s
-     - 2 s
+     - 3 s
+     - 1 s
      -
 
-The rows that this work added were costed before they were added. The
-replay was timed at 580 to 670 CPU-s at tt on the first control, and costs
-1,155 s on the second, whose conversion is 35% longer. The logic bench grew
-from a few seconds to 40 s with the routed netlist and the crossing check,
-and the count_enable fault now runs the flow again (about 140 s). The whole
-bench at tt is the longest path of the job. With the loop-clocked cells
-conversion run after the replay, the CI run at commit c2ebec3 took 33 min
-20 s of wall time and 102 CPU-minutes, with the whole bench at tt running
-for 27.9 minutes. Running that conversion beside the replay brought the job
-to 27 min 9 s, inside its 30-minute aim.
+The rows of the repairs were costed before they were added. core_start
+takes 28 CPU-s at tt for its six cases, so it runs at every corner. A sample
+of core_enable took 8 to 13 CPU-s while its start cases began from an
+operating point and 3 to 4 s once they began from the zero state, and the
+held-off sweep moved to core_held, about 1.5 s a sample. The first clean-clone
+run of the repairs (commit 77b81f4) took 28 min 1 s and 143 CPU-minutes with
+30 start-up samples at ff_hot, close to the 150 CPU-minute aim, so CI holds
+8 samples at every corner and `make mismatch` 30, which took 4.5 CPU-minutes
+for both benches at the three corners. The run at commit 2169092, with 8
+samples, took 25 min 36 s and 131 CPU-minutes. The model bench grew from
+304 s to 648 s with its off-fit temperatures, and the bias_leg_on_r0 fault
+now runs the core bench instead of the model bench.
 
 8. Failures met in the repairs
 ==============================
@@ -2053,6 +2128,18 @@ core had settled before the ramp ended.
      - -37.7 ms
      - 0.073 ms
      - 0.160 ms
+
+On the drawn core, `make mismatch` at commit 693e143 ran 30 samples of
+core_enable and core_held at each corner (4.5 CPU-minutes in all). After the
+1 ms ramp or EN the core was within 1% of its final current at most 0.218 ms
+at tt, 0.180 ms at ss_cold and 0.418 ms at ff_hot later, and the held-off
+injector conducted at least 16.7, 17.9 and 19.1 uA. `make crossings` at the
+same commit (22 CPU-minutes) ran every core bench, the leakage, loop and
+whole benches at the six crossings on the drawn core: every start case
+settled within 0.42 ms (ff_hot_rc_high), the held-off injector conducted at
+least 15.4 uA (fs_typ), EN low left at most 0.17 nA, and every conversion
+finished with COUNT within 0.50 counts of its own frequency and no time
+reversal.
 
 8.3 Pfet cascodes on ICHG
 -------------------------

@@ -346,9 +346,10 @@ of PR-3 and PR-5 are not yet covered.
        and the residual printed. README, datasheet and model state this one
        law.
      - model bench at every corner: model_agreement at ±40 C, own row
-       model_agreement_off_fit at -20, 0 and +30 C (1%); the fitted delay
-       is 2.25 to 1.81 us at tt against 2.24 to 1.80 us read from the loop
-       bench (design notes, Section 5).
+       model_agreement_off_fit at -20, 0 and +30 C (1%). On the first-cut
+       core the fitted delay was 2.25 to 1.81 us at tt against 2.24 to
+       1.80 us read from the loop bench; on the redrawn core it is 2.31 to
+       1.80 us with a residual of 0.0065 us (design notes, Section 5).
    * - CR-4
      - moderate
      - bias_leg_on_r0 was caught only through a blind spot of the model's

@@ -108,22 +108,23 @@ comparator and one-shot).
 ## 4. Key parameters
 
 The parameters below come from the CI job's run of `signoff run
-signoff/sunchill.toml` at commit 85e2380 on 2026-12-24, on the extracted core,
-with the other three leaf cells simulated from their schematics and the
-control through d_cosim. Min and max are the least and greatest value over
-tt, ss_cold and ff_hot, and typ is the value at tt.
+signoff/sunchill.toml` at commit 693e143, on the extracted core, with the
+other three leaf cells simulated from their schematics and the control
+through d_cosim. Min and max are the least and greatest value over tt,
+ss_cold and ff_hot, and typ is the value at tt.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| Oscillator frequency at the corner's temperature | 14.85 | 22.55 | 29.87 | kHz |
-| I0 at 27 C | 9.07 | 10.02 | 11.40 | nA |
-| Calibrated error, -40 to +40 C, nonlinear trim | 0.08 | 0.24 | 0.24 | C |
-| Supply sensitivity, 1.5 to 1.95 V at 27 C | 2.51 | 2.64 | 2.78 | C/V |
-| Average power at 1.8 V, 27 C, whole circuit (d_cosim conversion and standard-cell replay) | | 0.165 | | uW |
-| Conversion at WINDOW = 6, DONE after the supply ramp starts | 3.88 | 4.16 | 4.83 | ms |
-| Count at WINDOW = 15 (1 s), 27 C, from the frequency | | 5,637 | | counts |
-| Core start-up after a 1 ms supply ramp | 1.04 | 1.06 | 1.08 | ms |
-| Core area | | 17,515 | | um² |
+| Oscillator frequency at the corner's temperature | 15.08 | 22.92 | 30.37 | kHz |
+| I0 at 27 C | 8.96 | 9.88 | 11.22 | nA |
+| Calibrated error, -40 to +40 C, nonlinear trim | 0.16 | 0.20 | 0.21 | C |
+| Supply sensitivity, 1.5 to 1.95 V at 27 C | 0.68 | 0.68 | 0.72 | C/V |
+| Average power at 1.8 V, 27 C, whole circuit (d_cosim conversion and standard-cell replay) | | 0.168 | | uW |
+| Conversion at WINDOW = 6, DONE after the supply ramp starts | 3.82 | 4.10 | 4.77 | ms |
+| Count at WINDOW = 15 (1 s), 27 C, from the frequency | | 5,731 | | counts |
+| Core start-up after a 1 ms supply ramp | 1.03 | 1.04 | 1.06 | ms |
+| Core within 1% after its supply or EN is final, worst of six cases | 0.16 | 0.19 | 0.34 | ms |
+| Core area | | 16,141 | | um² |
 | Control, routed on sky130hd | | 220 | | cells |
 
 ## 5. Results
@@ -131,49 +132,56 @@ tt, ss_cold and ff_hot, and typ is the value at tt.
 ### 5.1 Specification rows
 
 Every row of the specification and the project's own rows are given below as
-the CI job's `signoff run signoff/sunchill.toml` printed them at commit
-85e2380 on 2026-12-24 (Section 7). The corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
-+40 C, resistors and capacitors low). Every whole-loop figure comes from the
-extracted ptat_core with timing_cap, comparator and oneshot from their
-schematics, and the whole bench's conversion holds the control's gate-level
-netlist through d_cosim. The loop bench holds the three schematic cells only,
-and the core bench the extracted core only.
+the CI job's `signoff run signoff/sunchill.toml` printed them at commit 693e143
+(Section 7). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.95 V, +40 C, resistors and
+capacitors low). Every whole-loop figure comes from the extracted ptat_core
+with timing_cap, comparator and oneshot from their schematics, and the whole
+bench's conversion holds the control's gate-level netlist through d_cosim.
+The loop bench holds the three schematic cells only, and the core benches
+the extracted core only.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| cal_error_tt | calibration | ≤ 1.5 C | 0.241 C | | | extracted core |
-| cal_error_corners | calibration | ≤ 2.5 C | 0.241 C | 0.084 C | 0.208 C | extracted core |
-| cal_error_55 (stretch) | calibration | ≤ 1.0 C | 0.575 C | | | extracted core |
-| function_tt | whole | 12 to 50 kHz | 22.55 kHz | | | extracted core, conversion |
-| function_corners | whole | 10 to 200 kHz | 22.55 kHz | 14.85 kHz | 29.87 kHz | extracted core, conversion |
-| core_startup | core | ≤ 1.5 ms | 1.056 ms | 1.084 ms | 1.045 ms | extracted core |
-| startup_mismatch | startup | ≥ 10 periods, 30 samples | | 19 to 24 | | extracted core |
-| supply_sensitivity | supply | ≤ 4 C/V | 2.64 C/V | 2.51 C/V | 2.78 C/V | extracted core |
-| ramp_settle | ramp | ≤ 1% | 4e-4 % | 8e-4 % | 4e-7 % | extracted core |
-| power_tt | whole | ≤ 0.5 uW | 0.165 uW | | | d_cosim conversion and standard-cell replay, extracted core |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.165 uW | | | as power_tt |
-| model_agreement | model | ≤ 1% | 0.084% | 0.081% | 0.144% | model against the whole loop, extracted core |
-| logic_bench | logic | 0 | 0 | | | RTL and routed netlist in the model, Icarus, and crossings |
-| logic_reset | logic | 0 | 0 | | | RTL and routed netlist, Icarus |
-| flow_setup | flow | ≥ 0 ns | 897.4 ns | | | routed control, slow and fast |
-| flow_hold | flow | ≥ 0 ns | 0.171 ns | | | routed control, slow and fast |
-| flow_route | flow | 0 | 0 | | | routed control |
+| cal_error_tt | calibration | ≤ 1.5 C | 0.197 C |  |  | extracted core |
+| cal_error_corners | calibration | ≤ 2.5 C | 0.197 C | 0.163 C | 0.208 C | extracted core |
+| cal_error_55 (stretch) | calibration | ≤ 1.0 C | 0.547 C |  |  | extracted core |
+| function_tt | whole | 12 to 50 kHz | 22.92 kHz |  |  | extracted core, conversion |
+| function_corners | whole | 10 to 200 kHz | 22.92 kHz | 15.08 kHz | 30.37 kHz | extracted core, conversion |
+| core_startup | core | ≤ 1.5 ms | 1.041 ms | 1.063 ms | 1.032 ms | extracted core |
+| startup_mismatch | startup | ≥ 10 periods, 30 samples |  | 19 to 23 |  | extracted core |
+| supply_sensitivity | supply | ≤ 4 C/V | 0.684 C/V | 0.689 C/V | 0.722 C/V | extracted core |
+| ramp_settle | ramp | ≤ 1% | 3e-4 % | 8e-4 % | 5e-7 % | extracted core |
+| power_tt | whole | ≤ 0.5 uW | 0.168 uW |  |  | d_cosim conversion and standard-cell replay, extracted core |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.168 uW |  |  | as power_tt |
+| model_agreement | model | ≤ 1% | 0.255% | 0.279% | 0.234% | model against the whole loop, extracted core |
+| logic_bench | logic | 0 | 0 |  |  | RTL and routed netlist in the model, Icarus, and crossings |
+| logic_reset | logic | 0 | 0 |  |  | RTL and routed netlist, Icarus |
+| flow_setup | flow | ≥ 0 ns | 897.4 ns |  |  | routed control, slow and fast |
+| flow_hold | flow | ≥ 0 ns | 0.171 ns |  |  | routed control, slow and fast |
+| flow_route | flow | 0 | 0 |  |  | routed control |
+| model_agreement_off_fit (own) | model | ≤ 1% | 0.184% | 0.206% | 0.153% | model at -20, 0 and +30 C, extracted core |
+| supply_budget (own) | supply | ≤ 1.5 C/V | 0.684 C/V | 0.689 C/V | 0.722 C/V | extracted core |
+| core_i0 (own) | core | 9 to 11 nA | 9.882 nA |  |  | extracted core |
+| core_start_final (own) | core_start | ≤ 1.5 ms | 0.188 ms | 0.161 ms | 0.339 ms | extracted core, six start cases |
+| core_start_mismatch (own) | core_enable | ≤ 1.5 ms, 8 samples | 0.147 to 0.218 ms | 0.147 to 0.180 ms | 0.308 to 0.366 ms | extracted core |
+| core_inject_off (own) | core_held | ≥ 1 nA, 8 samples | 16.9 to 17.2 uA | 18.1 to 18.5 uA | 19.3 to 19.6 uA | extracted core |
+| core_en_low (own) | core_enable | ≤ 1 nA | 0.159 nA | 0.129 nA | 0.167 nA | extracted core |
 | conversion_done (own) | whole | ≥ 1 | 1 | 1 | 1 | extracted core, d_cosim |
-| conversion_count (own) | whole | ≤ 1 count | 0.01 | 0.25 | 0.42 | extracted core, d_cosim |
-| cells_conversion_done (own) | whole | ≥ 1 | 0 (pending) | | | standard cells as transistors |
-| cells_conversion_count (own) | whole | ≤ 1 count | not measured (pending) | | | standard cells as transistors |
-| replay_done (own) | whole | ≥ 1 | 1 | | | standard cells on the replayed OSC |
-| replay_count (own) | whole | ≤ 0 counts | 0 | | | standard cells on the replayed OSC |
-| core_supply (own) | core | ≤ 0.27 %/V | 0.097 %/V | 0.161 %/V | 0.095 %/V | extracted core |
-| core_startup_leak (own) | core | ≤ 10 pA | 0.096 pA | 0.0006 pA | 0.41 pA | extracted core |
-| core_step_overshoot (own) | core | ≤ 10% | 2e-5 % | 6e-5 % | 1e-5 % | extracted core |
-| core_step_settle (own) | core | ≤ 400 us | 218 us | 257 us | 190 us | extracted core |
-| loop_stretch (own) | loop | ≤ 50 ns | 32.3 ns | 41.4 ns | 31.0 ns | schematic |
-| loop_supply_delay (own) | loop | ≤ 0.11 us/V | -0.046 us/V | -0.071 us/V | -0.033 us/V | schematic |
-| ramp_leakage (own) | leakage | ≤ 270 ppm | 9.3 ppm | 0.16 ppm | 33.9 ppm | extracted core |
-| startup_frequency (own) | startup | ≥ 10 kHz, 30 samples | | 13.30 to 16.26 kHz | | extracted core |
-| cal_error_mismatch (own) | calibration | ≤ 1.5 C, 8 samples | 0.072 to 0.378 C | | | extracted core |
+| conversion_count (own) | whole | ≤ 1 count | 0.19 | 0.36 | 0.17 | extracted core, d_cosim |
+| cells_conversion_done (own) | whole | ≥ 1 | 0 (pending) |  |  | standard cells as transistors |
+| cells_conversion_count (own) | whole | ≤ 1 count | not measured (pending) |  |  | standard cells as transistors |
+| replay_done (own) | whole | ≥ 1 | 1 |  |  | standard cells on the replayed OSC |
+| replay_count (own) | whole | ≤ 0 counts | 0 |  |  | standard cells on the replayed OSC |
+| core_supply (own) | core | ≤ 0.27 %/V | -0.014 %/V | 0.075 %/V | -0.027 %/V | extracted core |
+| core_startup_leak (own) | core | ≤ 10 pA | 0.072 pA | 0.0005 pA | 0.30 pA | extracted core |
+| core_step_overshoot (own) | core | ≤ 10% | 0.18 % | 0.26 % | 0.056 % | extracted core |
+| core_step_settle (own) | core | ≤ 400 us | 176 us | 207 us | 154 us | extracted core |
+| loop_stretch (own) | loop | ≤ 50 ns | 30.5 ns | 41.3 ns | 29.6 ns | schematic |
+| loop_supply_delay (own) | loop | ≤ 0.11 us/V | -0.031 us/V | -0.035 us/V | -0.023 us/V | schematic |
+| ramp_leakage (own) | leakage | ≤ 270 ppm | 9.4 ppm | 0.16 ppm | 34.4 ppm | extracted core |
+| startup_frequency (own) | startup | ≥ 10 kHz, 30 samples |  | 13.29 to 16.25 kHz |  | extracted core |
+| cal_error_mismatch (own) | calibration | ≤ 1.5 C, 8 samples | 0.100 to 0.510 C |  |  | extracted core |
 | ramp_peak (own) | whole | ≤ 0.5 V | 0.416 V | 0.414 V | 0.417 V | extracted core, conversion |
 
 signoff prints "met on the schematic" for every row whose bench holds one of
@@ -184,21 +192,23 @@ as the netlists in the run folders show.
 
 The core and calibration figures of the same corners are given below on the
 schematic core (`signoff sim signoff/sunchill.toml core calibration
---schematic --corner tt,ss_cold,ff_hot --samples 0`, run on 2026-12-24 with the
-same sources) and on the extracted core (the CI job's run above).
+--schematic --corner tt,ss_cold,ff_hot --samples 0`, run at commit 693e143)
+and on the extracted core (the clean-clone CI run at commit 2169092, which
+differs from the run of Section 7 only in the samples of the row
+core_inject_off).
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| I0 | 10.018 nA | 10.018 nA | 7.366 nA | 7.366 nA | 11.793 nA | 11.793 nA |
-| V(R0) | 21.03 mV | 21.03 mV | 16.54 mV | 16.54 mV | 21.98 mV | 21.98 mV |
-| start_ms | 1.038 | 1.056 | 1.070 | 1.084 | 1.027 | 1.045 |
-| supply_pct_per_v | 0.097 | 0.097 | 0.161 | 0.161 | 0.095 | 0.095 |
-| step_settle_us | 193 | 218 | 229 | 257 | 167 | 190 |
-| Peak start-up injection | 22 nA | 108 nA | 23 nA | 63 nA | 23 nA | 156 nA |
-| Calibrated error, nonlinear trim | 0.199 C | 0.241 C | 0.183 C | 0.084 C | 0.226 C | 0.208 C |
-| Calibrated error, linear trim | 0.679 C | 0.634 C | 0.695 C | 0.800 C | 0.650 C | 0.669 C |
-| Error at -55 C to +40 C, nonlinear trim | 0.563 C | 0.575 C | | | | |
-| fit_k_tc, information only | 5.14e-4 /K | 5.23e-4 /K | 5.40e-4 /K | 5.83e-4 /K | 4.92e-4 /K | 4.95e-4 /K |
+| I0 | 9.882 nA | 9.882 nA | 7.278 nA | 7.278 nA | 11.611 nA | 11.611 nA |
+| V(R0) | 21.02 mV | 21.02 mV | 16.54 mV | 16.54 mV | 21.97 mV | 21.97 mV |
+| start_ms | 1.025 | 1.041 | 1.046 | 1.063 | 1.016 | 1.032 |
+| supply_pct_per_v | -0.014 | -0.014 | 0.076 | 0.075 | -0.027 | -0.027 |
+| step_settle_us | 161 | 176 | 193 | 207 | 139 | 154 |
+| Peak start-up injection | 42 nA | 77 nA | 121 nA | 154 nA | 37 nA | 53 nA |
+| Calibrated error, nonlinear trim | 0.186 C | 0.197 C | 0.120 C | 0.163 C | 0.219 C | 0.208 C |
+| Calibrated error, linear trim | 0.692 C | 0.681 C | 0.762 C | 0.717 C | 0.658 C | 0.669 C |
+| Error at -55 C to +40 C, nonlinear trim | 0.573 C | 0.547 C | | | | |
+| fit_k_tc, information only | 5.57e-4 /K | 5.40e-4 /K | 5.88e-4 /K | 5.59e-4 /K | 5.37e-4 /K | 5.28e-4 /K |
 
 The trimmed error against temperature is plotted below from the same two runs
 (`make calibration-plot`), schematic core on the left and extracted core on
@@ -211,8 +221,8 @@ two runs, four times the count of each 1 s window.
 
 ![Frequency against temperature](doc/frequency.png)
 
-The drawn core is shown below (`make plot`). It measures 229 um by 76.5 um
-(17,515 um²), and its width is set by the 210 um segments of R0 at the bottom.
+The drawn core is shown below (`make plot`). It measures 229 um by 70.5 um
+(16,141 um²), and its width is set by the 210 um segments of R0 at the bottom.
 The pair row and the mirror rows sit above R0, inside a substrate guard ring,
 with the pfets in an n-well ring at the top.
 
@@ -226,40 +236,45 @@ the 2:1 pair from the BSIM4 currents of its nfet_01v8 bin (nshort_model.1 at W
 1.22e-6 /K²). The single value that minimises the worst predicted residual
 over -40 C to +40 C is 6.09e-4 /K, and that value is the one constant in the
 calibration code. `make core-curvature` checks it against ptat_core alone at
-tt, whose own best value is 6.07e-4 /K and which the derived value trims to
-0.083 C. Section 1.4 of doc/design_notes.rst names the term that sets the
+tt. On the redrawn core (run at commit 693e143, schematic) the core's own best
+value is 6.13e-4 /K, and the derived value trims it to 0.086 C. Section 1.4 of doc/design_notes.rst names the term that sets the
 curvature, the moderate-inversion term of the pair. The calibration bench
 prints fit_k_tc, a fit to its own counts, for information only. It lies
 below the kit's value because the loop delay adds curvature of its own.
 
 ### 5.4 Mismatch and crossings
 
-`make mismatch` runs 30 calibration samples at each corner, and `make
-crossings` runs the core, leakage, loop and whole benches at the crossings of
-the specified ranges. Both run outside CI, and their results are recorded in
-Section 2 of doc/design_notes.rst. On 2026-12-24, with the extracted core, the
-worst trimmed error over 30 samples was 0.556 C at tt, 0.490 C at ss_cold and
-0.618 C at ff_hot, and every row that the crossings judge was met. They
-were run again at commit 36c0f28 once the whole bench had become the
-conversion of the macro, and every conversion at the six crossings finished
-with COUNT within 0.78 counts of its own frequency (Section 6.2 of
-doc/design_notes.rst).
+`make mismatch` runs 30 fixed-seed samples of the calibration, core_enable
+and core_held benches at each corner, and `make crossings` runs the core,
+core start-up, leakage, loop and whole benches at the crossings of the
+specified ranges. Both run outside CI, and their results are recorded in
+Sections 2 and 8 of doc/design_notes.rst. The 30 calibration samples were
+run on the first drawn core (worst trimmed error 0.556 C at tt, 0.490 C at
+ss_cold, 0.618 C at ff_hot) and have not been run again on the redrawn core,
+whose 8 samples at tt in CI give at most 0.510 C. The start-up samples were
+run on the redrawn core at commit 693e143: over 30 samples the core was
+within 1% of its final current at most 0.218 ms at tt, 0.180 ms at ss_cold
+and 0.418 ms at ff_hot after its supply or EN was final, and the held-off
+injector conducted at least 16.7 uA. At the six crossings, also at commit
+693e143, every row that they judge was met, every start case settled within
+0.42 ms, and every conversion finished with COUNT within 0.50 counts of its
+own frequency.
 
 ### 5.5 Control, model and whole conversion
 
 The logic bench passed with no errors, no unknown output after reset and no
 crossing error, on the RTL and on the routed netlist, and the flow routed the
 control with no violation and 0.171 ns of worst hold slack. The model agreed
-with the whole loop within 0.144% at every corner, and `make model-sweep` (run
-at commit e116f97, model fitted on the schematic cells) trimmed its counts
-from -55 C to +40 C to within 0.11 C with the nonlinear trim and 2.03 C with
-the linear one.
+with the whole loop within 0.28% at ±40 C and 0.21% at -20, 0 and +30 C at
+every corner, and `make model-sweep` (run at commit 693e143, model fitted on
+the schematic cells) trimmed its counts from -55 C to +40 C to within 0.28 C
+with the nonlinear trim and 2.21 C with the linear one.
 
 The whole bench converts at WINDOW = 6 with the control's gate-level netlist
-through d_cosim, and COUNT lay within 0.42 counts of what the run's own
+through d_cosim, and COUNT lay within 0.37 counts of what the run's own
 frequency predicts at every corner. At tt the control's standard cells,
 replayed on that conversion's OSC, reached the same COUNT (11) and DONE, and
-the whole circuit drew 0.165 uW: 0.1378 uW in the analog loop, 0.0268 uW in
+the whole circuit drew 0.168 uW: 0.1403 uW in the analog loop, 0.0269 uW in
 the control and 0.0003 uW for the OSC pin (datasheet, Section 9). The same
 cells clocked by the loop's own OSC still give no valid count in ngspice,
 because the time step crosses the whole OSC edge and the kit's flops then
@@ -381,17 +396,17 @@ and a point that never settles fails the bench. Mismatch samples of the
 calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
 -55 C and -50 C for the stretch row.
 
-The CI job was last run on a clean clone of commit 85e2380 with an empty HOME
-on 2026-12-24. It exited 0 after 27 min 9 s of wall time and 111 CPU-minutes
-on 8 cores. pytest passed 211 tests, signoff/ptat_core.toml ended SIGNOFF
+The CI job was last run on a clean clone of commit 693e143 with an empty HOME
+on 2026-12-25. It exited 0 after 22 min 40 s of wall time and 121 CPU-minutes
+on 8 cores. pytest passed 233 tests, signoff/ptat_core.toml ended SIGNOFF
 PASS, and signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of
 signoff/pending failing (cells_conversion_done and cells_conversion_count).
-The whole bench at tt is the longest path, at about 21 minutes. The time of
+The whole bench at tt is the longest path, at about 18 minutes. The time of
 every bench of that run is in Section 7 of doc/design_notes.rst.
 
 The planted faults and what catches them are listed below. All four were
-caught in that run: no_pair_cascodes with core_supply at 13.9 to 19.2 %/V,
-missing_via by LVS, bias_leg_on_r0 with model_agreement at 1.85 to 2.22%, and
+caught in that run: no_pair_cascodes with core_supply at 13.95 to 19.28 %/V,
+missing_via by LVS, bias_leg_on_r0 with core_i0 at 6.53 nA, and
 count_enable with 18 crossing errors of the routed netlist in the logic bench.
 
 | Fault | Patch | Build | Must fail |
