@@ -272,13 +272,15 @@ their schematics. An empty cell is a corner that the row does not name.
      - 0.168 uW
      -
      -
-     - d_cosim conversion and standard-cell replay, extracted core (Section 9)
+     - d_cosim conversion and standard-cell replay without wire capacitance,
+       extracted core (Section 9)
    * - power_stretch: the same (stretch)
      - ≤ 0.25 uW
      - 0.168 uW
      -
      -
-     - as power_tt
+     - d_cosim conversion and standard-cell replay without wire capacitance,
+       extracted core (Section 9)
    * - model_agreement: model against the whole loop at -40 C and +40 C
      - ≤ 1%
      - 0.255%
@@ -407,7 +409,8 @@ The project's own rows follow, from the same run.
      - 0.0005 pA
      - 0.30 pA
      - core, extracted
-   * - core_step_overshoot: I0 after 10 us supply steps
+   * - core_step_overshoot: I0 swing past its final value after 10 us
+       supply steps, as a share of its peak excursion
      - ≤ 10%
      - 0.18 %
      - 0.26 %
@@ -897,9 +900,12 @@ schematics.
      - 93.1 nA
 
 The whole circuit meets power_tt (0.5 uW) and the stretch row power_stretch
-(0.25 uW). The control draws 15.0 nA against its budget line of 20 nA.
-`make conversion-corners` runs the replay at every corner (design notes,
-Section 6.3).
+(0.25 uW). The control's cells are simulated from the kit's netlist with
+estimated diffusion areas and no wire capacitance, inside the cells or between
+them, so the control's figure and power_uw are lower bounds. With the wiring
+of the kit's extracted cell layouts the control draws more than its 20 nA
+budget line. `make conversion-corners` runs the replay at every corner
+(design notes, Section 6.3).
 
 10. Layout
 ==========

@@ -381,6 +381,12 @@ of PR-3 and PR-5 are not yet covered.
        notes, Sections 8.1 and 8.3).
      - supply row at every corner and own row supply_budget (1.5 C/V) at
        every corner; no_pair_cascodes still fails core_supply.
+   * - CR-9
+     - minor
+     - The documents held the control within its 20 nA line from a replay
+       without wire capacitance, and read core_step_overshoot as I0's move.
+     - Power figures stated as lower bounds; the row names its measure.
+     - documents only
    * - PR-3 (core)
      - serious
      - An injector that conducts whenever the core is off contradicts a

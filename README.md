@@ -119,7 +119,7 @@ ss_cold and ff_hot, and typ is the value at tt.
 | I0 at 27 C | 8.96 | 9.88 | 11.22 | nA |
 | Calibrated error, -40 to +40 C, nonlinear trim | 0.16 | 0.20 | 0.21 | C |
 | Supply sensitivity, 1.5 to 1.95 V at 27 C | 0.68 | 0.68 | 0.72 | C/V |
-| Average power at 1.8 V, 27 C, whole circuit (d_cosim conversion and standard-cell replay) | | 0.168 | | uW |
+| Average power at 1.8 V, 27 C, whole circuit (d_cosim conversion and standard-cell replay), without wire capacitance in the control | | 0.168 | | uW |
 | Conversion at WINDOW = 6, DONE after the supply ramp starts | 3.82 | 4.10 | 4.77 | ms |
 | Count at WINDOW = 15 (1 s), 27 C, from the frequency | | 5,731 | | counts |
 | Core start-up after a 1 ms supply ramp | 1.03 | 1.04 | 1.06 | ms |
@@ -152,8 +152,8 @@ the extracted core only.
 | startup_mismatch | startup | ≥ 10 periods, 30 samples |  | 19 to 23 |  | extracted core |
 | supply_sensitivity | supply | ≤ 4 C/V | 0.684 C/V | 0.689 C/V | 0.722 C/V | extracted core |
 | ramp_settle | ramp | ≤ 1% | 3e-4 % | 8e-4 % | 5e-7 % | extracted core |
-| power_tt | whole | ≤ 0.5 uW | 0.168 uW |  |  | d_cosim conversion and standard-cell replay, extracted core |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.168 uW |  |  | as power_tt |
+| power_tt | whole | ≤ 0.5 uW | 0.168 uW |  |  | d_cosim conversion and standard-cell replay without wire capacitance, extracted core |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.168 uW |  |  | d_cosim conversion and standard-cell replay without wire capacitance, extracted core |
 | model_agreement | model | ≤ 1% | 0.255% | 0.279% | 0.234% | model against the whole loop, extracted core |
 | logic_bench | logic | 0 | 0 |  |  | RTL and routed netlist in the model, Icarus, and crossings |
 | logic_reset | logic | 0 | 0 |  |  | RTL and routed netlist, Icarus |
@@ -175,7 +175,7 @@ the extracted core only.
 | replay_count (own) | whole | ≤ 0 counts | 0 |  |  | standard cells on the replayed OSC |
 | core_supply (own) | core | ≤ 0.27 %/V | -0.014 %/V | 0.075 %/V | -0.027 %/V | extracted core |
 | core_startup_leak (own) | core | ≤ 10 pA | 0.072 pA | 0.0005 pA | 0.30 pA | extracted core |
-| core_step_overshoot (own) | core | ≤ 10% | 0.18 % | 0.26 % | 0.056 % | extracted core |
+| core_step_overshoot (own): I0 swing past its final value after 10 us supply steps, as a share of its peak excursion | core | ≤ 10% | 0.18 % | 0.26 % | 0.056 % | extracted core |
 | core_step_settle (own) | core | ≤ 400 us | 176 us | 207 us | 154 us | extracted core |
 | loop_stretch (own) | loop | ≤ 50 ns | 30.5 ns | 41.3 ns | 29.6 ns | schematic |
 | loop_supply_delay (own) | loop | ≤ 0.11 us/V | -0.031 us/V | -0.035 us/V | -0.023 us/V | schematic |
@@ -274,12 +274,12 @@ The whole bench converts at WINDOW = 6 with the control's gate-level netlist
 through d_cosim, and COUNT lay within 0.37 counts of what the run's own
 frequency predicts at every corner. At tt the control's standard cells,
 replayed on that conversion's OSC, reached the same COUNT (11) and DONE, and
-the whole circuit drew 0.168 uW: 0.1403 uW in the analog loop, 0.0269 uW in
-the control and 0.0003 uW for the OSC pin (datasheet, Section 9). The same
-cells clocked by the loop's own OSC still give no valid count in ngspice,
-because the time step crosses the whole OSC edge and the kit's flops then
-change state between clock edges (Section 6.1 of doc/design_notes.rst, nine
-recorded attempts). Those two rows stand in signoff/pending.
+the whole circuit drew 0.168 uW without wire capacitance in the control:
+0.1403 uW in the analog loop, 0.0269 uW in the control and 0.0003 uW for the
+OSC pin (datasheet, Section 9). The same cells clocked by the loop's own OSC
+still give no valid count in ngspice, because the time step crosses the whole
+OSC edge and the kit's flops then change state between clock edges (design
+notes, Section 6.1, nine recorded attempts). Those two rows stand in signoff/pending.
 
 ## 6. Set-up
 
