@@ -279,8 +279,7 @@ their schematics. An empty cell is a corner that the row does not name.
      - 0.168 uW
      -
      -
-     - d_cosim conversion and standard-cell replay without wire capacitance,
-       extracted core (Section 9)
+     - as power_tt
    * - model_agreement: model against the whole loop at -40 C and +40 C
      - ≤ 1%
      - 0.255%

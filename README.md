@@ -153,7 +153,7 @@ the extracted core only.
 | supply_sensitivity | supply | ≤ 4 C/V | 0.684 C/V | 0.689 C/V | 0.722 C/V | extracted core |
 | ramp_settle | ramp | ≤ 1% | 3e-4 % | 8e-4 % | 5e-7 % | extracted core |
 | power_tt | whole | ≤ 0.5 uW | 0.168 uW |  |  | d_cosim conversion and standard-cell replay without wire capacitance, extracted core |
-| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.168 uW |  |  | d_cosim conversion and standard-cell replay without wire capacitance, extracted core |
+| power_stretch (stretch) | whole | ≤ 0.25 uW | 0.168 uW |  |  | as power_tt |
 | model_agreement | model | ≤ 1% | 0.255% | 0.279% | 0.234% | model against the whole loop, extracted core |
 | logic_bench | logic | 0 | 0 |  |  | RTL and routed netlist in the model, Icarus, and crossings |
 | logic_reset | logic | 0 | 0 |  |  | RTL and routed netlist, Icarus |
@@ -396,18 +396,21 @@ and a point that never settles fails the bench. Mismatch samples of the
 calibration bench judge -40 C to +40 C only, and the nominal run at tt adds
 -55 C and -50 C for the stretch row.
 
-The CI job was last run on a clean clone of commit 693e143 with an empty HOME
-on 2026-12-25. It exited 0 after 22 min 40 s of wall time and 121 CPU-minutes
+The CI job was last run on a clean clone of commit 110725f with an empty HOME
+on 2026-12-25. It exited 0 after 23 min 23 s of wall time and 120 CPU-minutes
 on 8 cores. pytest passed 233 tests, signoff/ptat_core.toml ended SIGNOFF
 PASS, and signoff/sunchill.toml ended SIGNOFF OPEN with only the rows of
 signoff/pending failing (cells_conversion_done and cells_conversion_count).
-The whole bench at tt is the longest path, at about 18 minutes. The time of
-every bench of that run is in Section 7 of doc/design_notes.rst.
+The worst figure that signoff printed for each row in that run matches
+Section 5.1, taken from the run at commit 693e143, to the digits given there.
+The whole bench at tt is the longest path, at about 19 minutes. The time of
+every bench of the run at commit 693e143 is in the design notes, Section 7.
 
 The planted faults and what catches them are listed below. All four were
-caught in that run: no_pair_cascodes with core_supply at 13.95 to 19.28 %/V,
-missing_via by LVS, bias_leg_on_r0 with core_i0 at 6.53 nA, and
-count_enable with 18 crossing errors of the routed netlist in the logic bench.
+caught in the run at commit 110725f: no_pair_cascodes with core_supply at
+13.95 to 19.28 %/V, missing_via by LVS, bias_leg_on_r0 with core_i0 at
+6.53 nA, and count_enable with 18 crossing errors of the routed netlist in
+the logic bench.
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
